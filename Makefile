@@ -1,0 +1,60 @@
+# romtia build and test
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM_HOME := $(abspath build/xschem_home)
+LEAVES := tia_core prepare monostable diffpair followers bias
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+PATTERNS := build/patterns/burst.spice build/patterns/burst_long.spice
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
+
+.PHONY: all build netlists patterns bursts test pytest signoff blocks clean
+
+all: bursts
+
+build: netlists patterns
+
+netlists: $(NETLISTS)
+
+patterns: $(PATTERNS)
+
+# xschem needs a writable ~/.xschem, and CI runs with an empty HOME
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(abspath $(@D)) -N $(@F) $< > build/netlist/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+$(PATTERNS): romtia_measure/patterns.py
+	$(PYTHON) -m romtia_measure.patterns build/patterns
+
+# main job: weak, strong and weak bursts through the whole front end at typical
+bursts: build
+	signoff sim signoff/romtia.toml burst_long --corner typical
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+# block benches used while sizing, at typical
+blocks: netlists
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit benches/blocks/
+	@for deck in $(BLOCK_BENCHES); do \
+	  echo "== $$deck"; \
+	  (cd benches/blocks && ngspice -b $$(basename $$deck)) || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, from the specification
+and the plan alone, by working concrete cases through it. A second reading
+added two cases (S1 and S2). Each fault is kept here with the test or run that
+covers it. "Pending" means the part that carries the test is not built yet and
+the case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - ``vgain`` driven through 2 kOhm charges the 20 pF prepare capacitor
+       with 60 ns (68 ns at wcs). After one 102 ns payload it reaches about
+       80% of its step, so at slow_cold a step to low gain leaves the feedback
+       MOS below threshold and about 3 kOhm where 300 Ohm is meant.
+     - Serious
+     - ``vgain`` comes from at most 200 Ohm and Rprep is 500 Ohm, so the time
+       constant is 14 ns (16 ns at wcs).
+     - ``burst`` and ``burst_long`` print the prepared and held voltage at
+       every start edge. Our row ``prepare_settled`` holds the prepared
+       voltage within 1% of the step at every corner.
+   * - R2
+     - In DC the hold node floats, and the feedback gates' tunnelling current
+       pulls it down, so an operating point reads the wrong gain. It would
+       also miss the sharing loss and the injected charge.
+     - Serious
+     - A ``track`` input holds the switch closed. ``ac``, ``noise`` and
+       ``psrr`` first make a real transfer from the other gain, then set
+       ``vgain`` to the held voltage with ``track`` high.
+     - Those benches print their held voltage, and our row ``track_hold``
+       keeps the operating point within 2 mV of it. Our row
+       ``switch_agrees_ac`` holds the switch bench's final low-gain
+       transimpedance within 2% of the small-signal one at the same held
+       voltage.
+   * - R3
+     - At low gain RF drops about fifteenfold and the pair's capacitance on
+       ``tia_out`` makes the loop peak above 1 dB.
+     - Serious
+     - A load on ``tia_out``, switched by the hold node in main and replica,
+       lowers the inverter's gain at low gain.
+     - ``ac.peaking_low_db`` (row ``stability_low``) at every corner with the
+       pair at its real size.
+   * - R4
+     - One inverter can't reach the bandwidth with RF = 2.8 kOhm, and a
+       self-biased inverter's gm falls to a quarter at slow_cold, which
+       doubles Q.
+     - Serious
+     - RF about 1.8 kOhm with 2.3 V/V after the TIA, lengths near 0.3 um, b1
+       at most 330 ps and Q from 0.6 to 0.95, and a current-biased inverter
+       if sizing can't hold Q.
+     - ``ac`` prints b1 and Q at each gain. The table of b1 and Q at every
+       corner is in the design notes.
+   * - R5
+     - A transmission gate sized for a 1 ns pulse leaks 12 to 19 nA at
+       fast_hot with the full supply across it, so the low-gain hold falls
+       30 to 55 mV in 1 us of power-down and hundreds of millivolts in 10 us.
+     - Serious (``wake_low``), stretch (``droop``)
+     - A T-switch whose middle node is driven to the held voltage while open,
+       and a leakage budget that counts every source. The first cut uses a
+       plain transmission gate with dummies.
+     - ``wake`` holds each gain through 1 us of power-down with the other
+       gain on ``vgain``, and ``droop`` runs 10 us at fast_hot. Where they
+       miss, they stand in ``signoff/pending`` with their figures.
+   * - R6
+     - Registering ``start_req`` delays ``start`` by a clock cycle, so the
+       switch takes 10.5 ns at slow_cold, and a 40 ns ``ready`` blocks a
+       start between 30 and 40 ns.
+     - Serious
+     - ``start_req`` and ``pd_req`` each pass one gate whose enable changes
+       on falling clock edges. Start is blocked only in power-down.
+     - Pending: ``wake_seq`` is not built.
+   * - R7
+     - Supply ripple cancels only if main and replica agree within 8% at
+       100 MHz, and the dummy MIM moves 10% over the cap corners while the
+       photodiode does not.
+     - Moderate
+     - The term is in the budget. The dummy's wiring matches the input's in
+       layout. A current-biased inverter would cut the term.
+     - ``psrr`` at every corner and over mismatch, and a design-notes run
+       with an exact 0.25 pF dummy.
+   * - R8
+     - ``droop`` and ``wake`` with the logic's 125 MHz clock running would
+       take 40 and 8 minutes a corner.
+     - Moderate
+     - The microsecond benches run on ``romtia_afe`` without the clock and
+       with a bounded step.
+     - Each bench's CPU time at typical is in the design notes, and CI prints
+       its total time.
+   * - S1
+     - A ``start_req`` held high through power-down is blocked while powered
+       down, and rises again at ``start`` when the block lifts. That edge
+       makes a full pulse and moves the next burst's gain onto the hold node,
+       so the held gain is lost at wake-up.
+     - Serious
+     - The start gate lifts after power-down only once ``start_req`` has been
+       sampled low since ``pd_req`` rose.
+     - Pending: the rule is written into the ``wake_seq`` item of
+       ``signoff/pending``, and its bench must cover a ``start_req`` held
+       high throughout and one rising during power-down.
+   * - S2
+     - The rows that the specification requires on the extracted layout
+       (transimpedance, bandwidth, noise, supply rejection) are judged on the
+       schematic while ``tia_core`` is not drawn, so they can pass while
+       layout capacitance would break them.
+     - Serious
+     - Once drawn, ``tia_core`` gets its layout key so that ``ac``, ``noise``
+       and ``psrr`` simulate its extraction and fail without it, and an
+       analog configuration of its own.
+     - Pending: the ``tia_core_layout`` item of ``signoff/pending`` says
+       that these rows stand on the schematic until then.
