@@ -12,7 +12,7 @@ PATTERNS := build/patterns/burst.spice build/patterns/burst_long.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 
-.PHONY: all build netlists patterns bursts test pytest signoff blocks clean
+.PHONY: all build netlists patterns bursts test pytest signoff blocks plots clean
 
 all: bursts
 
@@ -48,13 +48,21 @@ signoff: build
 	  signoff run $$config || exit 1; \
 	done
 
-# block benches used while sizing, at typical
+# block benches used while sizing: make blocks CORNER=slow_cold
+CORNER ?= typical
 blocks: netlists
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit benches/blocks/
+	$(PYTHON) -m romtia_measure.corners $(CORNER) > benches/blocks/corner.spice
 	@for deck in $(BLOCK_BENCHES); do \
 	  echo "== $$deck"; \
 	  (cd benches/blocks && ngspice -b $$(basename $$deck)) || exit 1; \
 	done
+
+# datasheet plots, from the typical runs of ac and burst_long (needs matplotlib)
+plots: build
+	signoff sim signoff/romtia.toml ac --corner typical
+	signoff sim signoff/romtia.toml burst_long --corner typical
+	$(PYTHON) -m romtia_measure.plots doc/plots
 
 clean:
 	rm -rf build

@@ -57,6 +57,9 @@ let phase_low = cph(v(xlow.xafe.tia_out)) - cph(v(xlow.xafe.tia_out))[0]
 * signed at 10 MHz, where the phase lag is a few degrees, so a swapped output fails
 let zt_high_real = real(v(outp_high) - v(outn_high))
 let zt_low_real = real(v(outp_low) - v(outn_low))
+set wr_singlescale
+set wr_vecnames
+wrdata ac.txt zt_high zt_low tia_high tia_low
 meas ac zt_high_ohm find zt_high_real at=10meg
 meas ac zt_low_ohm find zt_low_real at=10meg
 meas ac zt_high_mag find zt_high at=10meg

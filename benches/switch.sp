@@ -2,7 +2,7 @@
 .include $ROOT/netlist/romtia_afe.spice
 .include $ROOT/benches/fixture.spice
 
-.param light_high=10u light_low=30u vgain_check=0 track_check=0
+.param light_high=10u light_low=30u vgain_check=0 track_check=0 track_switch=0
 .option method=gear reltol=1e-4
 
 vsupply vdd 0 {vdd}
@@ -12,7 +12,7 @@ ipd_high_lit 0 iin_high_lit dc {light_high}
 ipd_high_dark 0 iin_high_dark dc 0
 vgain_high gain_high 0 0
 vstart_high start_high_source 0 pulse(0 {vdd} 5n 100p 100p 20n 60n)
-vtrack_high track_high 0 0
+vtrack_high track_high 0 {track_switch*vdd}
 vpd_high pd_high 0 0
 xhigh_lit iin_high_lit outp_high_lit outn_high_lit gain_high start_high_source track_high pd_high vdd afe_bench
 xhigh_dark iin_high_dark outp_high_dark outn_high_dark gain_high start_high_source track_high pd_high vdd afe_bench
@@ -22,7 +22,7 @@ ipd_low_lit 0 iin_low_lit dc {light_low}
 ipd_low_dark 0 iin_low_dark dc 0
 vgain_low gain_low 0 {vdd}
 vstart_low start_low_source 0 pulse(0 {vdd} 5n 100p 100p 20n 60n)
-vtrack_low track_low 0 0
+vtrack_low track_low 0 {track_switch*vdd}
 vpd_low pd_low 0 0
 xlow_lit iin_low_lit outp_low_lit outn_low_lit gain_low start_low_source track_low pd_low vdd afe_bench
 xlow_dark iin_low_dark outp_low_dark outn_low_dark gain_low start_low_source track_low pd_low vdd afe_bench
@@ -54,8 +54,10 @@ wrdata switch.txt vdd start_high start_low zt_high zt_low
 meas tran held_low find v(xlow_lit.xafe.xtia.hold) at=40n
 meas tran zt_low_final avg zt_low from=38n to=40n
 
+* the switch copies' hold nodes float in DC, so close their switches too
 alterparam vgain_check = $&held_low
 alterparam track_check = 1
+alterparam track_switch = 1
 reset
 save all
 ac dec 10 1meg 100meg

@@ -160,15 +160,27 @@ C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=CH model=cap_cmim w=12.5e-6 l=12.5e-
 C {lab_pin.sym} 0 1270 0 0 {name=l190 lab=hold}
 C {lab_pin.sym} 0 1330 0 0 {name=l191 lab=vss}
 T {Chold 0.37 pF with gates, 1.8% sharing} 50 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 1300 0 0 {name=MPI l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 1300 0 0 {name=MPI l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 1330 0 0 {name=l192 lab=hold_b}
 C {lab_pin.sym} 340 1300 0 1 {name=l193 lab=hold}
 C {lab_pin.sym} 380 1270 0 0 {name=l194 lab=vdd}
 C {lab_pin.sym} 380 1300 0 0 {name=l195 lab=vdd}
-T {hold_b for the gain-drop headers} 410 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1300 0 0 {name=MNI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {latch sense, drives the gain-drop headers fast} 410 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1300 0 0 {name=MNI l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1270 0 0 {name=l196 lab=hold_b}
 C {lab_pin.sym} 700 1300 0 1 {name=l197 lab=hold}
 C {lab_pin.sym} 740 1330 0 0 {name=l198 lab=vss}
 C {lab_pin.sym} 740 1300 0 0 {name=l199 lab=vss}
-T {hold_b for the gain-drop headers} 770 1250 0 0 0.2 0.2 {}
+T {latch sense, drives the gain-drop headers fast} 770 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 1300 0 0 {name=MPW l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 1330 0 0 {name=l400 lab=hold}
+C {lab_pin.sym} 1060 1300 0 1 {name=l401 lab=hold_b}
+C {lab_pin.sym} 1100 1270 0 0 {name=l402 lab=vdd}
+C {lab_pin.sym} 1100 1300 0 0 {name=l403 lab=vdd}
+T {latch feedback, the switch overrides it} 1130 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1300 0 0 {name=MNW l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 1270 0 0 {name=l404 lab=hold}
+C {lab_pin.sym} 1420 1300 0 1 {name=l405 lab=hold_b}
+C {lab_pin.sym} 1460 1330 0 0 {name=l406 lab=vss}
+C {lab_pin.sym} 1460 1300 0 0 {name=l407 lab=vss}
+T {latch feedback, the switch overrides it} 1490 1250 0 0 0.2 0.2 {}

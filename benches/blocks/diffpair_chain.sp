@@ -1,13 +1,10 @@
-diffpair and followers fed by bias, typical corner
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
+diffpair and followers fed by bias
+.include corner.spice
 .include ../../build/netlist/bias.spice
 .include ../../build/netlist/diffpair.spice
 .include ../../build/netlist/followers.spice
 
-.param vsup=1.2 vcm=0.5
-.temp 27
+.param vcm=0.5
 .csparam vcm={vcm}
 
 * supplies, one per cell for branch currents
@@ -126,20 +123,5 @@ meas dc out_plus find vout_diff at=$sweep_high
 let gain_60mv = abs(out_plus - out_minus) / 0.12
 let compression_60mv = 1 - gain_60mv / $gain_chain_value
 print gain_60mv compression_60mv
-set gain_typical = "$gain_chain_value"
-
-* gain over the three corners; the corner decks leave their gain in a variable
-source diffpair_chain_slow_cold.sp
-source diffpair_chain_fast_hot.sp
-let gains = vector(3)
-let gains[0] = $gain_typical
-let gains[1] = $gain_slow_cold
-let gains[2] = $gain_fast_hot
-let gain_worst = vecmin(gains)
-let gain_spread = (vecmax(gains) - vecmin(gains)) / gains[0]
-echo gain_typical = $gain_typical
-echo gain_slow_cold = $gain_slow_cold
-echo gain_fast_hot = $gain_fast_hot
-print gain_worst gain_spread
 .endc
 .end

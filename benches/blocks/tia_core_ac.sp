@@ -1,12 +1,9 @@
-* tia_core small-signal bench: dark levels, transimpedance, loop, noise and supply ripple (typical)
+* tia_core small-signal bench: dark levels, transimpedance, loop, noise and supply ripple
 
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
+.include corner.spice
 .include ../../build/netlist/tia_core.spice
 
-.param supply=1.2
-.temp 27
+.param supply={vsup}
 
 * supply and controls
 vsup vdd 0 dc {supply} ac 0
@@ -18,8 +15,10 @@ rpulse pulse_src pulse 100
 rpulseb pulseb_src pulse_b 100
 
 * prepare cell stand-in
+* Stiff, because the hold latch has two DC states and only a stiff prep
+* leaves the operating point just the one that the closed switch sets.
 vprep prep_src 0 0
-rprep prep_src prep 700
+rprep prep_src prep 1
 xcprep prep vss cap_cmim w=115.5e-6 l=115.5e-6 m=1
 
 * photodiode and next-stage load
@@ -127,7 +126,7 @@ print ripple psr_main psr_replica psr_mismatch
 alter vsup acmag = 0
 
 * low gain: hold at vdd
-alter vprep dc = 1.2
+alter vprep dc = $&vsup
 op
 let dark_iin_low = v(iin)
 let dark_out_low = v(tia_out)

@@ -1,12 +1,9 @@
-* tia_core switching bench: supply current, wake-up, hold switch settling and injection (typical)
+* tia_core switching bench: supply current, wake-up, hold switch settling and held rail
 
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
+.include corner.spice
 .include ../../build/netlist/tia_core.spice
 
-.param supply=1.2
-.temp 27
+.param supply={vsup}
 
 * supply; power-down released at 10 ns
 vsup vdd 0 {supply}
@@ -41,6 +38,8 @@ set num_threads=1
 tran 5p 350n
 
 * supply current
+* In power-down the light returns to vss through the inverter's NMOS, so vdd
+* carries the leakage alone.
 meas tran idd_pd avg i(vsup) from=6n to=9n
 meas tran ipd_pin avg i(vpd) from=6n to=9n
 meas tran idd_high avg i(vsup) from=120n to=140n
@@ -61,23 +60,23 @@ meas tran t_in_lower when zt_test=zt_lower cross=last from=10.1n to=140n
 let wake_time = (t_in_upper + t_in_lower + abs(t_in_upper - t_in_lower)) / 2 - 10.1n
 print zt_final wake_time
 
-* hold settling where each pulse starts to fall, and the charge injected as it opens
-meas tran t_open_rise when v(pulse)=1.14 fall=2
-meas tran t_open_fall when v(pulse)=1.14 fall=3
+* hold settling where each pulse starts to fall, the sharing loss on prep, and the held rail
+* 15 ns later; the hold latch pulls the sharing loss and any injection back to the rail
+let open_level = 0.95 * vsup
+meas tran t_open_rise when v(pulse)=$&open_level fall=2
+meas tran t_open_fall when v(pulse)=$&open_level fall=3
 meas tran hold_end_rise find v(x1.hold) at=t_open_rise
 meas tran prep_end_rise find v(prep) at=t_open_rise
 meas tran hold_after_rise find v(x1.hold) at=165n
-meas tran prep_after_rise find v(prep) at=165n
 meas tran hold_end_fall find v(x1.hold) at=t_open_fall
 meas tran prep_end_fall find v(prep) at=t_open_fall
 meas tran hold_after_fall find v(x1.hold) at=315n
-meas tran prep_after_fall find v(prep) at=315n
-let settle_error_rise = (prep_end_rise - hold_end_rise) / 1.2
-let settle_error_fall = (hold_end_fall - prep_end_fall) / 1.2
-let injection_rise = hold_after_rise - hold_end_rise
-let injection_fall = hold_after_fall - hold_end_fall
-let sharing_loss = (1.2 - hold_after_rise) / 1.2
-print settle_error_rise settle_error_fall injection_rise injection_fall sharing_loss
+let settle_error_rise = (prep_end_rise - hold_end_rise) / vsup
+let settle_error_fall = (hold_end_fall - prep_end_fall) / vsup
+let sharing_loss = (vsup - prep_end_rise) / vsup
+let hold_error_rise = vsup - hold_after_rise
+let hold_error_fall = hold_after_fall
+print settle_error_rise settle_error_fall sharing_loss hold_error_rise hold_error_fall
 .endc
 
 .end

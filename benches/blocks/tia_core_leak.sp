@@ -1,12 +1,9 @@
-* tia_core hold leakage bench: hold node drift over 1 us of power-down with the switch open (fast_hot)
+* tia_core hold leakage bench: hold node drift over 1 us of power-down with the switch open
 
-.lib cornerMOSlv.lib mos_ff
-.lib cornerRES.lib res_bcs
-.lib cornerCAP.lib cap_bcs
+.include corner.spice
 .include ../../build/netlist/tia_core.spice
 
-.param supply=1.32
-.temp 85
+.param supply={vsup}
 
 vsup vdd 0 {supply}
 vss vss 0 0
@@ -49,7 +46,7 @@ let drift_hold_high = hold1_end - hold1_start
 let drift_hold_low = hold2_end - hold2_start
 print drift_hold_high drift_hold_low
 
-* equivalent leakage with Chold = 0.37 pF
+* equivalent leakage with Chold of about 0.37 pF
 let leak_hold_high = -drift_hold_high * 0.37p / 1u
 let leak_hold_low = drift_hold_low * 0.37p / 1u
 print leak_hold_high leak_hold_low

@@ -1,11 +1,7 @@
-monostable: pulse timing, gating and supply current, typical
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
+monostable: pulse timing, gating and supply current
+.include corner.spice
 .include ../../build/netlist/monostable.spice
 
-.param vsup=1.2
-.temp 27
 
 Vdd vdd 0 {vsup}
 
@@ -29,7 +25,6 @@ Cpulse_b pulse_b 0 20f
 .control
 set num_threads=1
 tran 2p 120n
-let vsup = 1.2
 let vhalf = vsup/2
 
 * pulse from the rising start edge

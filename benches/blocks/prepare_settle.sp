@@ -1,11 +1,7 @@
-prepare: prep settling after vgain steps, typical
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
+prepare: prep settling after vgain steps
+.include corner.spice
 .include ../../build/netlist/prepare.spice
 
-.param vsup=1.2
-.temp 27
 
 * vgain from a 200 Ohm source, rising at 10 ns and falling at 210 ns
 Vgain src 0 PULSE(0 {vsup} 10n 100p 100p 200n 500n)
@@ -15,7 +11,6 @@ X1 vgain prep 0 prepare
 .control
 set num_threads=1
 tran 50p 400n
-let vsup = 1.2
 
 meas tran t_up_1pct when v(prep)=0.99*vsup rise=1
 meas tran t_dn_1pct when v(prep)=0.01*vsup fall=1
