@@ -41,10 +41,11 @@ alterparam track_on = 1
 reset
 save all
 op
-let offset_high = abs(v(xhigh.xafe.xtia.hold) - tran1.held_high)
-let offset_low = abs(v(xlow.xafe.xtia.hold) - tran1.held_low)
-let hold_offset = 1e3 * (offset_high > offset_low ? offset_high : offset_low)
-echo "hold_offset_mv = $&hold_offset"
+* one figure for each gain, and the row holds both
+let offset_high = 1e3 * abs(v(xhigh.xafe.xtia.hold) - tran1.held_high)
+let offset_low = 1e3 * abs(v(xlow.xafe.xtia.hold) - tran1.held_low)
+echo "hold_offset_mv = $&offset_high"
+echo "hold_offset_mv = $&offset_low"
 
 ac dec 50 1meg 20g
 let zt_high = mag(v(outp_high) - v(outn_high))

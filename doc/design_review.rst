@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed, from the specification
-and the plan alone, by working concrete cases through it. A second reading
-added two cases (S1 and S2). Each fault is kept here with the test or run that
+and the plan alone, by working concrete cases through it (R1 to R8). A second
+reading added two cases (S1 and S2). The latched hold node changed the
+architecture, and that change was reviewed the same way from the
+specification, the plan and a description of the change (L1 and L2). Each fault is kept here with the test or run that
 covers it. "Pending" means the part that carries the test is not built yet and
 the case stands in ``signoff/pending``.
 
@@ -36,10 +38,12 @@ the case stands in ``signoff/pending``.
        ``psrr`` first make a real transfer from the other gain, then set
        ``vgain`` to the held voltage with ``track`` high.
      - Those benches print their held voltage, and our row ``track_hold``
-       keeps the operating point within 2 mV of it. Our row
-       ``switch_agrees_ac`` holds the switch bench's final low-gain
+       keeps the operating point within 2 mV of it (at most 0.007 mV). Our
+       row ``switch_agrees_ac`` holds the switch bench's final low-gain
        transimpedance within 2% of the small-signal one at the same held
-       voltage.
+       voltage. It misses at slow_cold (2.25%) through the low-gain TIA's
+       nonlinearity at the bench's 30 uA, not a hold error, and stands in
+       ``signoff/pending``.
    * - R3
      - At low gain RF drops about fifteenfold and the pair's capacitance on
        ``tia_out`` makes the loop peak above 1 dB.
@@ -63,12 +67,14 @@ the case stands in ``signoff/pending``.
        fast_hot with the full supply across it, so the low-gain hold falls
        30 to 55 mV in 1 us of power-down and hundreds of millivolts in 10 us.
      - Serious (``wake_low``), stretch (``droop``)
-     - A T-switch whose middle node is driven to the held voltage while open,
-       and a leakage budget that counts every source. The first cut uses a
-       plain transmission gate with dummies.
+     - The plan's T-switch was built and worked, but needed a latch at 85 C.
+       The hold node is now latched to its rail, which supplies every leakage
+       and tunnelling current, with a plain transmission gate. This changes
+       the architecture (``vgain`` becomes two-level) and was reviewed again
+       (L1 and L2 below).
      - ``wake`` holds each gain through 1 us of power-down with the other
-       gain on ``vgain``, and ``droop`` runs 10 us at fast_hot. Where they
-       miss, they stand in ``signoff/pending`` with their figures.
+       gain on ``vgain`` (5.5 to 16.4 ns over the corners), and ``droop``
+       runs 10 us at fast_hot (0.08 mV).
    * - R6
      - Registering ``start_req`` delays ``start`` by a clock cycle, so the
        switch takes 10.5 ns at slow_cold, and a 40 ns ``ready`` blocks a
@@ -84,8 +90,9 @@ the case stands in ``signoff/pending``.
      - Moderate
      - The term is in the budget. The dummy's wiring matches the input's in
        layout. A current-biased inverter would cut the term.
-     - ``psrr`` at every corner and over mismatch, and a design-notes run
-       with an exact 0.25 pF dummy.
+     - ``psrr`` at every corner and over mismatch (at most 0.099 V/V, at
+       fast_cold), and a design-notes run with an exact 0.25 pF dummy (at most
+       0.032 V/V), which puts the dummy's share at up to 0.07 V/V.
    * - R8
      - ``droop`` and ``wake`` with the logic's 125 MHz clock running would
        take 40 and 8 minutes a corner.
@@ -94,6 +101,28 @@ the case stands in ``signoff/pending``.
        with a bounded step.
      - Each bench's CPU time at typical is in the design notes, and CI prints
        its total time.
+   * - L1
+     - With the hold latched at low gain in power-down, ``hold_b`` keeps the
+       gain-drop loads' PMOS headers on, so the loads would draw about 0.4 mA
+       through the inverters' NMOS, twenty times the power-down stretch row.
+     - Moderate
+     - None needed in this cell: the gain-drop headers sit behind the TIA's
+       power-down header, which the review's description of the change had
+       left out.
+     - ``pd`` holds each gain through power-down and reads the supply current
+       of both (8.6 and 8.7 uA at fast_hot).
+   * - L2
+     - The latch is not a vdd/2 comparator. Through the switch, prep must
+       pass about 0.8 V to switch to low gain and fall below about 0.2 to
+       0.5 V to switch to high gain, and near those levels the latch resolves
+       slowly. A ``vgain`` step late before the start edge keeps the old gain
+       or switches too slowly.
+     - Minor
+     - ``vgain`` is a two-level input and must reach its new rail at least
+       80 ns before the start edge. The datasheet says so.
+     - Runs of ``switch`` at slow_cold with ``vgain`` stepped before the edge
+       (design notes): 20 ns gives no switch, 40 ns 3.46 ns, 60 ns 2.96 ns,
+       80 ns 2.67 ns, and the benches' 102 ns 2.48 ns.
    * - S1
      - A ``start_req`` held high through power-down is blocked while powered
        down, and rises again at ``start`` when the block lifts. That edge

@@ -47,8 +47,29 @@ Hold lost through power-down (``wake_low``)
    feedback gates see the full supply across their oxide because their
    channels collapse to 0 V. At fast_hot the open transmission gate also
    leaks 32 to 82 nA (subthreshold, the full supply across it), so the hold
-   moves 220 mV. Fix in progress: a T-switch with a driven middle node, and
-   channels parked high in power-down.
+   moved 220 mV. ``droop`` read 1168 mV over 10 us at fast_hot.
+
+   First fix: a T-switch whose middle node a keeper drives to the held rail,
+   an NMOS footer and clamps that park the channels at vdd in power-down, a
+   capacitor that gives the feedback gates' charge back, and finally a weak
+   latch on the hold node, because the keeper alone pulled the hold to the
+   rail at 85 C and moved the gain by 17%. It held the gain through power-down
+   (block deck ``tia_core_wake.sp``), but the whole front end then switched
+   to low gain in 3.68 ns at slow_cold (``switch``): the weak latch
+   (1u/0.25u) took 3 ns to pull the 1.7% sharing loss back to the rail.
+
+   Second fix: once the hold node is latched, the latch supplies the switch's
+   leakage, the tunnelling current and the charge that power-down moves, so
+   the T-switch, the footer and the charge return were dropped. The cell is
+   the first one plus a latch: the ``hold_b`` inverter (4/2 um) senses the hold
+   node and a 2/1 um inverter feeds back. ``wake_low`` is 5.5 to 16.4 ns over
+   the corners, ``switch_to_low`` 2.48 ns at slow_cold, and ``droop`` 0.08 mV
+   at fast_hot.
+
+Footer against supply rejection
+   An NMOS footer in place of the PMOS header raised the difference ripple at
+   fast_cold from 0.025 to 0.031 V/V at the TIA output (block deck), which the
+   front end can't afford at 0.099 V/V against 0.1. The header stays.
 
 Pulse generator (monostable)
 ----------------------------
@@ -103,6 +124,29 @@ Slicer framing
    then framed the payload two bits late and half the bits came out wrong
    (test ``test_slicer_reads_every_bit`` at 1.1 ns). Fix: the phase must also
    frame the first eight payload bits, as the MAC frames on its delimiter.
+
+Low-gain transimpedance against the small-signal one (our row ``switch_agrees_ac``)
+   At slow_cold the switch bench's final low-gain transimpedance reads 2.25%
+   above ``ac`` at the same held voltage, against 2%. The held voltage is
+   right (the latch holds the rail). A DC sweep at slow_cold gives 218.4 Ohm
+   small-signal, 220.0 Ohm at 10 uA and 223.3 Ohm at 30 uA, the light the
+   bench uses, so the low-gain TIA's own nonlinearity makes the difference.
+   Not fixed: the row stands in ``signoff/pending`` with its figure.
+
+Two DC states of the hold latch in a block deck
+   At slow_cold the TIA small-signal block deck found the operating point with
+   the latches high and prep dragged to 0.36 V through its 700 Ohm stand-in,
+   so it measured high gain with the hold at 0.57 V. A transient flips the
+   latch through the 20 pF on prep, but a DC solve can land on either state.
+   Fix: that deck drives prep stiffly.
+
+Larger of two values in a deck
+   ``pd`` first printed the larger of its two supply currents with
+   ``let m = a > b ? a : b``, and ``ac`` its hold offset the same way.
+   ngspice's ``let`` doesn't parse that as a choice, and returned 8.59 uA
+   where the larger value was 8.73 uA (a three-line deck with 3 and 7 gives 3).
+   Fix: the decks pick no worst. Each prints one value per copy under the
+   figure's name, and the row holds every value printed.
 
 Floating hold nodes in the switch bench's check
    At slow_cold the small-signal check in ``switch`` needed ngspice's
