@@ -2,9 +2,12 @@ Design notes
 ============
 
 These notes explain how romtia is put together and why, for a designer who
-picks it up. The figures come from simulations of the schematics with the
-kit's junction areas and the estimated wire loads in ``romtia_afe``. Nothing
-is drawn yet, so no figure here is from an extracted layout.
+picks it up. Every figure is from a simulation of the schematics with the
+kit's junction areas. Figures about one block come from its deck in
+``benches/blocks`` (``make blocks CORNER=...``), and the tables from
+``signoff run signoff/romtia.toml`` on the whole front end with the estimated
+wire loads in ``romtia_afe``, unless a table says otherwise. Nothing is drawn
+yet, so no figure here is from an extracted layout.
 
 TIA
 ---
