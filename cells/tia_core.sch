@@ -159,7 +159,7 @@ T {half-size dummy against injection} 1490 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=CH model=cap_cmim w=12.5e-6 l=12.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1270 0 0 {name=l190 lab=hold}
 C {lab_pin.sym} 0 1330 0 0 {name=l191 lab=vss}
-T {Chold 0.37 pF with gates, 1.8% sharing} 50 1250 0 0 0.2 0.2 {}
+T {Chold 0.37 pF with gates; the latch restores the 2% sharing loss} 50 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 1300 0 0 {name=MPI l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 1330 0 0 {name=l192 lab=hold_b}
 C {lab_pin.sym} 340 1300 0 1 {name=l193 lab=hold}

@@ -1,8 +1,4 @@
-"""Figures that the benches' decks leave to Python.
-
-Each deck writes a wrdata table into its run folder ($SIGNOFF_DIR); this reads
-it and prints "name = value" lines. Any fault in the record is an error.
-"""
+"""Figures that the benches' decks leave to Python, from their wrdata records."""
 
 import os
 import sys

@@ -1,10 +1,4 @@
-"""Bit decisions on the differential output, as the MAC's slicer takes them.
-
-The threshold comes from the second half of each burst's 1010 preamble. A 1010
-preamble can't tell sampling phases two bits apart, so the phase is the one
-whose threshold also frames the first payload bits (the MAC frames on its
-delimiter the same way), with the widest preamble eye among those.
-"""
+"""Bit decisions on the differential output, as the MAC's slicer takes them."""
 
 from .patterns import BIT_TIME, PREAMBLE_BITS
 from .waveform import interpolate
@@ -34,7 +28,13 @@ def _right(times, values, burst, indices, phase, threshold):
 
 
 def learn(times, values, burst):
-    """Sampling phase, threshold and preamble eye opening of one burst."""
+    """Sampling phase, threshold and preamble eye opening of one burst.
+
+    The threshold comes from the second half of the 1010 preamble. A 1010
+    preamble can't tell sampling phases two bits apart, so the phase is the one
+    whose threshold also frames the first payload bits (the MAC frames on its
+    delimiter the same way), with the widest preamble eye among those.
+    """
     delimiter = range(PREAMBLE_BITS, PREAMBLE_BITS + DELIMITER_BITS)
     best = None
     for step in range(LATENCY_BITS * PHASES_PER_BIT):
