@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was designed, from the specification
 and the plan alone, by working concrete cases through it (R1 to R8). A second
 reading added two cases (S1 and S2). The latched hold node changed the
 architecture, and that change was reviewed the same way from the
-specification, the plan and a description of the change (L1 and L2). Each fault is kept here with the test or run that
+specification, the plan and a description of the change (L1 and L2). Figures
+in the table come from ``signoff run signoff/romtia.toml`` on the schematics,
+unless a row names another run. Each fault is kept here with the test or run that
 covers it. "Pending" means the part that carries the test is not built yet and
 the case stands in ``signoff/pending``.
 

@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each failure met while designing, with its cause and the fix. Figures name the
-deck or bench that showed them. All are schematic simulations.
+deck or bench that showed them: block decks are in ``benches/blocks``, and
+bench names are those of ``signoff/romtia.toml``. All are schematic
+simulations.
 
 TIA (tia_core)
 --------------
@@ -15,17 +17,18 @@ Noise too high with a small inverter
 
 Loop Q too low at fast_hot after doubling the inverter
    The larger gm pulled the high-gain Q at fast_hot down to 0.48, below the
-   0.6 floor. Fix: a 120 fF MIM on ``tia_out`` (60 fF on ``tia_ref``) lifts it
+   0.6 floor (``tia_core_ac.sp``). Fix: a 120 fF MIM on ``tia_out`` (60 fF on ``tia_ref``) lifts it
    to 0.60.
 
 Low-gain transimpedance at slow_cold
    With a 10 um feedback NMOS the TIA alone gave 145 Ohm at slow_cold against
-   130 Ohm. Its source sits near 0.48 V with the bulk at vss, so body effect
+   130 Ohm (``tia_core_ac.sp``). Its source sits near 0.48 V with the bulk at vss, so body effect
    eats the little overdrive left. Fix: 20 um and a stronger gain-drop load,
    now 92 Ohm.
 
 RF too small at fast_hot
-   With RF at 1.8 kOhm the TIA alone came to about 1.44 kOhm at fast_hot,
+   With RF at 1.8 kOhm the TIA alone came to about 1.44 kOhm at fast_hot
+   (``tia_core_ac.sp``),
    because rppd is 10% low there. Fix: RF 2.0 kOhm.
 
 Gain-drop load as a pass NMOS
@@ -35,7 +38,7 @@ Gain-drop load as a pass NMOS
 
 Hold switch settling and sharing loss
    A 3/10 um transmission gate left 2.4% of the step after a 0.5 ns pulse at
-   typical. Fix: 8/20 um. The larger gates then pushed the sharing loss to
+   typical (``tia_core_tran.sp``). Fix: 8/20 um. The larger gates then pushed the sharing loss to
    2.1%, so the hold MIM went from 14 to 12.5 um on a side (1.8%).
 
 Hold lost through power-down (``wake_low``)
@@ -68,7 +71,7 @@ Hold lost through power-down (``wake_low``)
 
 Footer against supply rejection
    An NMOS footer in place of the PMOS header raised the difference ripple at
-   fast_cold from 0.025 to 0.031 V/V at the TIA output (block deck), which the
+   fast_cold from 0.025 to 0.031 V/V at the TIA output (``tia_core_ac.sp``), which the
    front end can't afford at 0.099 V/V against 0.1. The header stays.
 
 Pulse generator (monostable)
@@ -76,13 +79,13 @@ Pulse generator (monostable)
 
 Start-to-pulse delay
    The first gate took 353 ps from ``start`` to ``pulse`` at slow_cold against
-   300 ps, with the static input on top of a narrow NMOS stack. Fix: ``start``
+   300 ps (``monostable_pulse.sp``), with the static input on top of a narrow NMOS stack. Fix: ``start``
    on top with the lower nodes already discharged, wider stack and drivers
    (245 ps).
 
 Pulse width spread
    The width ran from 0.64 ns (fast_hot) to 1.35 ns (slow_cold) against 0.5
-   to 1.0 ns. The slow RC edge crossed the threshold inverter with almost no
+   to 1.0 ns (``monostable_pulse.sp``). The slow RC edge crossed the threshold inverter with almost no
    overdrive at slow_cold. Fix: a PMOS-heavy threshold inverter whose trip
    point follows vdd less the PMOS threshold, and no buffer in front of the
    RC (0.53 to 0.97 ns).
@@ -97,16 +100,17 @@ Pair, followers and bias
 
 Pair input capacitance
    At 0.8 mA a side with a 0.5 V input, the pair needed 160 to 320 um of
-   width (0.4 to 0.8 pF on the TIA output). Fix: 0.11 mA a side and 40 um,
+   width (0.4 to 0.8 pF on the TIA output, ``diffpair_chain.sp``). Fix: 0.11 mA a side and 40 um,
    which still gives 2.9 V/V and 2.5 GHz at slow_cold. The input is still
    101 to 125 fF against the 60 fF first assumed, which the TIA absorbs.
 
 Follower output common mode
-   The outputs sat at 0.24 V at typical because the followers' gate-source
+   The outputs sat at 0.24 V at typical (``diffpair_chain.sp``) because the followers' gate-source
    voltage was 0.75 V. Fix: wider followers at less current (0.30 V).
 
 Follower leakage in power-down
-   The followers drew 11.6 uA at fast_hot in power-down: the PMOS mirror
+   The followers drew 11.6 uA at fast_hot in power-down
+   (``diffpair_chain.sp``): the PMOS mirror
    leaked and the sinks multiplied it. Fix: a pull-up that parks the mirror
    line at vdd.
 

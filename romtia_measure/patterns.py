@@ -126,6 +126,7 @@ def stimulus(bursts, name):
         f"* {name}: written by python3 -m romtia_measure.patterns, do not edit",
         f".param hold_start_share={initial_hold_share(bursts):g}",
         f".param stop_time={bursts[-1].end + 4e-9:.4e}",
+        ".csparam stop_time={stop_time}",
         f"ipd 0 iin {_pwl(photocurrent_points(bursts))}",
         f"vstart_source start_source 0 {_pwl(start_points(bursts), supply_share=True)}",
         f"vgain_source vgain_source 0 {_pwl(vgain_points(bursts), supply_share=True)}",

@@ -36,7 +36,7 @@ def transimpedance(out):
 
 def bursts(out):
     folder = SIM.as_posix().format(bench="burst_long")
-    table = read_table(folder + "/burst_long.txt", ["diff", "hold"])
+    table = read_table(folder + "/bursts.txt", ["diff", "hold"])
     time = [t * 1e9 for t in table["time"]]
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.4), dpi=100, sharex=True,
                                           gridspec_kw={"height_ratios": [3, 1]})

@@ -82,7 +82,7 @@ def droop(folder):
 
 def burst(folder, name):
     """Payload bits decided right, and the prepared and held gain at each start edge."""
-    table = read_table(Path(folder) / f"{name}.txt", ["vdd", "diff", "prep", "hold"])
+    table = read_table(Path(folder) / "bursts.txt", ["vdd", "diff", "prep", "hold"])
     times = table["time"]
     vdd = table["vdd"][0]
     bursts = patterns.sequence(name)

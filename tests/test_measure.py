@@ -178,7 +178,7 @@ def test_post_burst(tmp_path):
         prep = VDD * patterns.GAIN_SHARE[bursts[1].kind] if t > bursts[0].payload_start else 0.0
         hold = VDD if t < bursts[0].start + 1e-9 else (0.0 if t < bursts[1].start + 1e-9 else VDD)
         rows.append((t, VDD, value, prep, hold))
-    write_table(tmp_path / "burst.txt", ["vdd", "diff", "prep", "hold"], rows)
+    write_table(tmp_path / "bursts.txt", ["vdd", "diff", "prep", "hold"], rows)
     figures = post.burst(tmp_path, "burst")
     assert figures["bits_ok"] == 254
     assert figures["prep_error_pct"] == pytest.approx(0.0, abs=1e-9)

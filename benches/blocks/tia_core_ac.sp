@@ -8,7 +8,8 @@
 * supply and controls
 vsup vdd 0 dc {supply} ac 0
 vss vss 0 0
-vpd pd 0 0
+vpd pd_src 0 0
+rpd pd_src pd 100
 vpulse pulse_src 0 {supply}
 vpulseb pulseb_src 0 0
 rpulse pulse_src pulse 100

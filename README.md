@@ -104,7 +104,7 @@ one bench at one corner.
 |---|---|
 | `cells/` | xschem leaf cells: `tia_core`, `prepare`, `monostable`, `diffpair`, `followers`, `bias` |
 | `netlist/romtia_afe.spice` | the front end, joining the leaves, with estimated wire loads |
-| `benches/` | the sign-off benches (plain ngspice decks) and their fixture |
+| `benches/` | the sign-off benches (plain ngspice decks) and the parts they share: the bench fixture, the high-gain transfer and the burst run |
 | `benches/blocks/` | block benches used while sizing |
 | `romtia_measure/` | measurement code: burst patterns, slicer, settling, bench records |
 | `signoff/` | `romtia.toml`, the locked `romtia.limits.toml` (an unchanged copy) and `pending` |
