@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(abspath build/xschem_home)
-LEAVES := tia_core prepare monostable diffpair followers bias
+LEAVES := tia_core supply_filter prepare monostable diffpair followers bias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PATTERNS := build/patterns/burst.spice build/patterns/burst_long.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -16,7 +16,7 @@ BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 
 all: bursts
 
-build: netlists patterns
+build: netlists patterns gds
 
 netlists: $(NETLISTS)
 
@@ -66,3 +66,23 @@ plots: build
 
 clean:
 	rm -rf build
+
+# tia_core layout: Magic with the kit's device generators, then EXTBlock over the rppd
+# resistors, which Magic leaves out of its GDS
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= $(PYTHON)
+
+.PHONY: gds layout-plot
+
+gds: build/gds/tia_core.gds
+
+build/gds/tia_core.gds: layout/tia_core.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia_core.tcl < /dev/null > build/gds/tia_core.log 2>&1
+	@test -f $@ || { grep -v '^Moving label\|^Couldn' build/gds/tia_core.log | tail -5; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+layout-plot: build/gds/tia_core.gds
+	@mkdir -p doc/plots
+	$(PYTHON_EXE) layout/plot.py $< doc/plots/tia_core_layout.png

@@ -50,10 +50,15 @@ echo "hold_offset_mv = $&offset_low"
 ac dec 50 1meg 20g
 let zt_high = mag(v(outp_high) - v(outn_high))
 let zt_low = mag(v(outp_low) - v(outn_low))
-let tia_high = mag(v(xhigh.xafe.tia_out))
-let tia_low = mag(v(xlow.xafe.tia_out))
-let phase_high = cph(v(xhigh.xafe.tia_out)) - cph(v(xhigh.xafe.tia_out))[0]
-let phase_low = cph(v(xlow.xafe.tia_out)) - cph(v(xlow.xafe.tia_out))[0]
+* TIA output against its replica: the shared supply filter moves both alike
+* below its corner, and the pair rejects that
+let tia_high_diff = v(xhigh.xafe.tia_out) - v(xhigh.xafe.tia_ref)
+let tia_low_diff = v(xlow.xafe.tia_out) - v(xlow.xafe.tia_ref)
+let tia_high = mag(tia_high_diff)
+let tia_low = mag(tia_low_diff)
+let phase_high = cph(tia_high_diff) - cph(tia_high_diff)[0]
+let phase_low = cph(tia_low_diff) - cph(tia_low_diff)[0]
+let shelf_low = mag(v(xlow.xafe.tia_out))
 
 * signed at 10 MHz, where the phase lag is a few degrees, so a swapped output fails
 let zt_high_real = real(v(outp_high) - v(outn_high))
@@ -74,6 +79,10 @@ meas ac tia_low_mid find tia_low at=10meg
 meas ac tia_low_max max tia_low
 let peaking_high_db = 20 * log10(tia_high_max / tia_high_mid)
 let peaking_low_db = 20 * log10(tia_low_max / tia_low_mid)
+meas ac shelf_low_mid find shelf_low at=10meg
+meas ac shelf_low_max max shelf_low
+let shelf_low_db = 20 * log10(shelf_low_max / shelf_low_mid)
+echo "shelf_low_db = $&shelf_low_db"
 
 * b1 from the low-frequency phase slope, Q from the 90 degree point
 * A loop with Q far below 0.5 may never reach 90 degrees in the sweep, so

@@ -11,18 +11,18 @@ C {opin.sym} -400 120 0 0 {name=p4 lab=outn}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=nbias}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l_M1_d lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l_M1_g lab=inp}
 C {lab_pin.sym} 20 30 0 0 {name=l_M1_s lab=outp}
 C {lab_pin.sym} 20 0 0 0 {name=l_M1_b lab=vss}
-T {gm for 2.5 GHz into 150 fF} 40 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wide for a low gate-source drop: output common mode 0.25 V at slow_hot} 40 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l_M2_d lab=vdd}
 C {lab_pin.sym} 280 0 0 0 {name=l_M2_g lab=inn}
 C {lab_pin.sym} 320 30 0 0 {name=l_M2_s lab=outn}
 C {lab_pin.sym} 320 0 0 0 {name=l_M2_b lab=vss}
-T {gm for 2.5 GHz into 150 fF} 340 -60 0 0 0.2 0.2 {}
+T {as M1} 340 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3 l=0.3u w=2.5u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l_M3_d lab=outp}
 C {lab_pin.sym} 580 0 0 0 {name=l_M3_g lab=nsink}

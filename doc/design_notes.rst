@@ -2,12 +2,15 @@ Design notes
 ============
 
 These notes explain how romtia is put together and why, for a designer who
-picks it up. Every figure is from a simulation of the schematics with the
-kit's junction areas. Figures about one block come from its deck in
-``benches/blocks`` (``make blocks CORNER=...``), and the tables from
-``signoff run signoff/romtia.toml`` on the whole front end with the estimated
-wire loads in ``romtia_afe``, unless a table says otherwise. Nothing is drawn
-yet, so no figure here is from an extracted layout.
+picks it up. ``tia_core`` is drawn, and every front-end figure here comes from
+its extracted layout (Magic, capacitance only) with the other leaves as
+schematics and the estimated wiring between blocks in ``romtia_afe``, unless a
+table says "schematic". Figures about one block come from its deck in
+``benches/blocks`` (``make blocks CORNER=...``), which simulates schematics.
+The tables name the run that made them: ``signoff run`` on
+``signoff/romtia.toml`` for the five locked corners, and ``signoff sim`` on a
+scratch configuration with the crossings of ``signoff/crossed.toml`` for the
+crossed corners.
 
 TIA
 ---
@@ -15,289 +18,372 @@ TIA
 The main TIA is a CMOS inverter (``MP1`` 68/0.13 um, ``MN1`` 44/0.3 um) with
 RF of 2.0 kOhm in rppd, shunted by the feedback NMOS ``MF`` (20/0.3 um) whose
 gate is the hold node. At high gain the hold node is at 0 V and RF alone sets
-the gain. At low gain it is near vdd and ``MF`` in triode brings the TIA down
-to about 70 to 90 Ohm. The NMOS length of 0.3 um keeps the threshold off the
-kit's short-channel roll-up and puts the inverter's trip point at 0.54 V at
-typical. RF is 2.0 kOhm rather than 1.8 kOhm because rppd runs 10% low at the
-fast corners and the TIA alone must keep 1.55 kOhm there.
+the gain. At low gain it is at vdd and ``MF`` in triode brings the TIA alone
+down to 17 to 110 Ohm over the corners. The NMOS length of 0.3 um keeps the
+threshold off the kit's short-channel roll-up. RF is 2.0 kOhm rather than 1.8
+kOhm because rppd runs 10% low at the fast corners and the TIA alone must keep
+1.55 kOhm there.
 
-The inverter is self-biased. Its current swings about twelvefold over the
-corners (0.34 mA to 3.95 mA for main and replica), and a 120 fF MIM on
-``tia_out`` holds the high-gain loop Q at 0.6 or more at fast_hot, where gm is
-largest. At low gain RF drops fifteenfold and the loop would peak once the
-pair loads ``tia_out``, so a gain-drop load (a shorted inverter at the same
-trip point) is switched onto ``tia_out`` by the hold node and its complement.
-It lowers the inverter's open-loop gain to about 3.5 and draws nothing at high
-gain.
+With the feedback resistance that low, the loop would peak once the pair
+loads ``tia_out``, so a gain-drop load (a shorted inverter at the TIA's trip
+point, 20/0.13 um and 16/0.3 um) is switched onto ``tia_out`` by the hold node
+and its complement. It lowers the inverter's open-loop gain below 3 and draws
+nothing at high gain. Its header comes straight from vdd, not from the TIA's
+filtered supply (below), because its current flows at low gain only: on the
+filtered supply it stepped ``vtia`` at every gain change, and the switch to
+low gain then settled with the filter's 6 ns.
 
-The replica is the same circuit at half scale (half widths, twice the
-resistances, half the output MIM) with a 0.25 pF MIM in place of the
-photodiode. It sees no light and gives the dark level ``tia_ref``. Supply
-ripple reaches ``tia_out`` and ``tia_ref`` alike only if the two agree at
-100 MHz, which is why the dummy copies the photodiode's capacitance.
+Every device is built from 4 um fingers. The replica is an exact copy of the
+main TIA with an 18.2 um square MIM (0.5 pF) in place of the photodiode and
+its pad. It sees no light and gives the dark level ``tia_ref``. Main and
+replica see the same pair input and the same estimated wiring outside the
+cell, and their drawn wiring agrees within 2 fF (Layout, below). The first cut
+used a half-scale replica, which saved 1.5 mA but could not be matched in
+layout and carried the pair's full input capacitance at half the drive.
+
+Supply filter
+-------------
+
+Both TIAs run from ``vtia``, which the leaf ``supply_filter`` makes from vdd
+through 66 Ohm of rppd (5/1 um) with 90 pF of MIM (24 squares of 50 um) to
+vss. The corner is near 27 MHz, so the ripple that reaches the self-biased
+inverters is about four times smaller at 100 MHz. A self-biased inverter draws
+least where it is slowest, so the drop is small at the slow corners and large
+at the fast ones, where it also trims the excess gm that used to need 120 fF
+of extra load on ``tia_out`` to keep Q up. The power-down headers, the latch,
+the switch and the gain-drop headers run from vdd.
+
+``vtia`` and the pair's tail at high gain, from the operating point of a
+scratch copy of ``ac`` that prints them (schematic of the pair and bias,
+extracted ``tia_core``):
+
+======================  ========  ========  ==========  =========
+Corner                  vtia (V)  tail (V)  tia_out (V) output CM (V)
+======================  ========  ========  ==========  =========
+typical                 1.100     0.151     0.495       0.380
+slow_cold               1.054     0.081     0.468       0.326
+slow_hot                1.028     0.109     0.456       0.278
+fast_cold               1.154     0.187     0.522       0.505
+fast_hot                1.131     0.212     0.523       0.425
+ss, bcs, -40 C          1.057     0.074     0.470       0.312
+ss, bcs, 85 C           1.034     0.101     0.459       0.266
+ff, 1.08 V, 85 C        0.973     0.151     0.445       0.280
+======================  ========  ========  ==========  =========
+
+The drop costs the pair some tail voltage at slow_cold (81 mV, 74 mV at ss
+with bcs passives), which shows in no row: the pair's gain and bandwidth hold
+at those corners (tables below).
+
+Below the filter's corner the main TIA's signal current moves ``vtia``, and
+``vtia`` moves ``tia_out`` and ``tia_ref`` alike. Single-ended this looks like
+a shelf of up to 2.5 dB in the low-gain response below about 100 MHz. The pair
+rejects it, so ``ac`` reads the loop's peaking on ``tia_out - tia_ref`` and
+prints the single-ended shelf as ``shelf_low_db`` for reference.
 
 Prepare and hold
 ----------------
 
 ``vgain`` charges the 20 pF prepare MIM (four 5 pF units) through a 500 Ohm
-rppd. With the 200 Ohm source this is 14 ns (16.4 ns at slow_cold), so one
-102 ns payload leaves at most 0.2% of the step. At the start edge a
-transmission gate (8/20 um) shares the prepare MIM with the hold node (a
-12.5 um square MIM plus the gates, about 0.37 pF), and the hold node lands
-about 2% of the step short of ``vgain``. Half-size shorted dummies on the hold
-side, driven by the opposite phase, cancel most of the injected charge.
+rppd. With the 200 Ohm source this is 14 ns (16.4 ns at slow_cold). At the
+start edge a transmission gate (8/16 um) shares the prepare MIM with the hold
+node (a 6 um square MIM plus the gates of both feedback MOS and both gain-drop
+enables), and the hold node lands about 1.5% of the step short of ``vgain``.
+Half-size shorted dummies on the hold side, driven by the opposite phase,
+cancel most of the injected charge.
 
-The hold node is latched. The ``hold_b`` inverter (4/2 um), which also
-switches the gain-drop loads, senses it, and a 2/1 um inverter feeds back.
-During the pulse the charge on the prepare MIM overrides the latch. After the
-pulse the latch pulls the hold node to the rail within about 1 ns, which
-removes the sharing loss and the injection, and it supplies every current
-that would otherwise move the held voltage: the open gate's subthreshold
-leakage (tens of nanoamperes at fast_hot with the full supply across it), the
-feedback gates' tunnelling in power-down, and the channel charge that leaves
-the feedback MOS when the TIA powers down and returns when it wakes. The
-latch runs from vdd, not through the TIA's power-down headers. Over 1 us of
-power-down the held voltages move by microvolts (block deck
-``tia_core_wake.sp`` at fast_hot), and over 10 us with the TIA on by
-0.08 mV (``droop`` at fast_hot).
+The hold node is latched. An inverter (8/4 um) senses it and drives the
+gain-drop headers, and a feedback inverter (8/4 um) closes the latch through
+series enables on ``pulse`` and ``pulse_b``, so the feedback is off whenever
+the switch is closed. The switch never fights the latch: during the pulse the
+hold node follows prep, and after it the latch pulls the node to the nearer
+rail, which removes the sharing loss and the injection. The latch supplies
+every current that would otherwise move the held voltage (the open gate's
+subthreshold leakage, the feedback gates' tunnelling in power-down, the
+channel charge that the feedback MOS gives up at power-down). ``droop`` reads
+0.04 mV over 10 us at fast_hot.
 
-We paid for this with the analog hold. ``vgain`` is now a two-level input,
-read against the latch's threshold (near vdd/2) at the start edge. The plan's
-T-switch with a driven middle node was built first and worked, but it needed
-a latch anyway at 85 C, and its weak latch slowed the switch to low gain at
-slow_cold. Failures in ``doc/failures.rst`` tell that story.
+The clocked feedback has a second purpose. The latch as first landed (2/1 um,
+always on) was too weak to restore the rail quickly after an 80 ns setup, and
+a stronger always-on latch made ``track`` bistable in DC: at fast_cold the
+latch's NMOS held the hold node low against ``vgain``'s 700 Ohm, and ``ac``
+read 5 kOhm at low gain. With the enables, ``track`` (pulse held on) sets the
+hold node to ``vgain`` in DC at every corner (``track_hold``, at most
+0.013 mV of offset).
 
-Because the switch must override the latch, the latch does not switch at
-vdd/2. A simulation of the bare latch, switch and capacitors made when the
-latch was reviewed found that at the start edge prep must be above 0.80 V to
-0.86 V to switch to low gain and below 0.22 V to 0.53 V to switch to high
-gain (slow_cold and fast_hot), and that near those levels the latch resolves
-slowly. So ``vgain`` must reach its new rail
-well before the start edge. We ran ``switch`` at slow_cold with ``vgain``
-stepped at a given time before the edge (a scratch copy of the bench):
+``vgain`` is a two-level input, read against the latch's threshold near
+vdd/2 after the pulse, and it must reach its new rail before the start edge.
+We ran ``switch`` at slow_cold with ``vgain`` stepped at a given time before
+the edge (``signoff sim signoff/romtia.toml switch --corner slow_cold --at
+setup=20n,40n,60n,80n``):
 
-.. list-table::
-   :header-rows: 1
+==========================  =================  ================
+``vgain`` step before edge  to high gain (ns)  to low gain (ns)
+==========================  =================  ================
+20 ns                       2.24               2.96
+40 ns                       1.75               2.42
+60 ns                       1.70               2.25
+80 ns                       1.69               2.16
+==========================  =================  ================
 
-   * - ``vgain`` step before the edge
-     - to high gain (ns)
-     - to low gain (ns)
-   * - 20 ns
-     - no switch
-     - no switch
-   * - 40 ns
-     - 1.88
-     - 3.46
-   * - 60 ns
-     - 1.83
-     - 2.96
-   * - 80 ns
-     - 1.82
-     - 2.67
-   * - 102 ns (the benches)
-     - 1.81
-     - 2.48
-
-The datasheet asks for 80 ns.
-
-A DC operating point of the latch can land on either state, so every bench
-sets the hold node, by ``.ic`` for transients and by ``track`` with ``vgain``
-at the held rail for the small-signal benches.
+The datasheet asks for 80 ns. A DC operating point of the latch can land on
+either state, so every bench sets the hold node, by ``.ic`` for transients and
+by ``track`` with ``vgain`` at the held rail for the small-signal benches. At
+power-on the latch lands where the supply ramp leaves it (high gain in
+``startup_ramp`` at slow_cold, typical and fast_hot), so the first start edge
+defines the gain.
 
 The monostable gates ``start`` with a delayed, inverted copy of itself. The
 delay is a 4 kOhm rppd into a 97 fF MIM, read by a PMOS-heavy inverter whose
 trip point follows vdd less the PMOS threshold, so the RC time shrinks at the
-slow corner where the gates are slow. The pulse is 0.53 ns to 0.97 ns over
-the corners. ``pulse`` and ``pulse_b`` leave through paths of matched delay
-(an always-on pass gate against an inverter), so they move within about
-13 ps of each other.
+slow corner where the gates are slow. The pulse is 0.50 ns to 0.97 ns over the
+locked and crossed corners. ``pulse`` and ``pulse_b`` leave through paths of
+matched delay (an always-on pass gate against an inverter), so they move
+within about 17 ps of each other.
 
 Pair, followers and bias
 ------------------------
 
-The TIA's dark level is only 0.48 V to 0.61 V, so the NMOS pair (40/0.5 um,
-ng 8) runs in weak inversion at about 0.11 mA a side, with 1.9 kOhm rppd loads
-and 0.1 V left for its tail at slow_cold. The pair's gain gm RL tracks over
-the corners because the constant-gm bias makes gm follow one over its rppd
-resistor. The pair's input is about 110 fF, twice the first estimate, and the
-TIA carries it in its output capacitance. Two NMOS followers (16/0.13 um) with
-mirror sinks drive the 150 fF loads at 0.27 V to 0.35 V of common mode.
+The TIA's dark level is only 0.43 V to 0.57 V, so the NMOS pair (40/0.5 um,
+ng 8) runs in weak inversion at about 0.11 mA a side, with 1.9 kOhm rppd loads.
+The pair's gain gm RL tracks over the corners because the constant-gm bias
+makes gm follow one over its rppd resistor. The pair's input is about 110 fF,
+and the TIA carries it in its output capacitance. Two NMOS followers
+(32/0.13 um) with mirror sinks drive the 150 fF loads. They were 16 um wide as
+first landed, which left the output common mode at 0.21 V at slow_hot; at
+32 um it is 0.26 V or more at every locked and crossed corner.
 
 The bias is a constant-gm loop (reference ``MN1`` 10/0.5 um at 34 uA typical,
 ``MN2`` eight times wider over a 2.9 kOhm rppd) with a weak start-up kick that
 lets go once the loop conducts. ``pd`` parks ``nbias`` at vss and ``pbias`` at
-vdd. Its decoupling MIMs are 54 fF, small enough to start within 15 ns.
+vdd. Its decoupling MIMs are 54 fF, small enough to start within 16 ns.
 
 Loop figures over the corners
 -----------------------------
 
-The TIA's b1 is read from the phase slope of ``tia_out`` at 10 MHz in ``ac``,
-and its Q from the frequency where that phase reaches 90 degrees, in the
-whole front end with the pair on ``tia_out``. The plan asks for b1 of at most
-330 ps and Q from 0.6 to 0.95 at high gain. These come from
-``signoff run signoff/romtia.toml`` on the schematic.
+The TIA's b1 is read from the phase slope of ``tia_out - tia_ref`` at 10 MHz
+in ``ac``, and its Q from the frequency where that phase reaches 90 degrees,
+in the whole front end with the pair on ``tia_out``. The plan asks for b1 of
+at most 330 ps and Q from 0.6 to 0.95 at high gain. From ``signoff run
+signoff/romtia.toml``:
 
-.. list-table::
-   :header-rows: 1
+=========  ===========  ======  ==========  =====  ==========  ==========  ==========
+Corner     b1 high (ps) Q high  b1 low (ps) Q low  Zt high     BW high     Zt low
+=========  ===========  ======  ==========  =====  ==========  ==========  ==========
+typical    238          0.74    95          0.51   4841        837         123
+slow_cold  309          0.82    184         0.52   4572        662         163
+slow_hot   302          0.79    162         0.52   4331        680         185
+fast_cold  198          0.67    59          0.51   5150        970         77
+fast_hot   218          0.67    73          0.51   4667        910         124
+=========  ===========  ======  ==========  =====  ==========  ==========  ==========
 
-   * - Corner
-     - b1 high (ps)
-     - Q high
-     - b1 low (ps)
-     - Q low
-     - Zt high (Ohm)
-     - BW high (MHz)
-     - Zt low (Ohm)
-   * - typical
-     - 219
-     - 0.75
-     - 85
-     - 0.58
-     - 4874
-     - 864
-     - 188
-   * - slow_cold
-     - 290
-     - 0.89
-     - 173
-     - 0.57
-     - 4612
-     - 638
-     - 218
-   * - slow_hot
-     - 281
-     - 0.85
-     - 153
-     - 0.58
-     - 4296
-     - 671
-     - 247
-   * - fast_cold
-     - 184
-     - 0.65
-     - 51
-     - 0.58
-     - 5215
-     - 1033
-     - 134
-   * - fast_hot
-     - 204
-     - 0.65
-     - 65
-     - 0.58
-     - 4651
-     - 955
-     - 190
+Transimpedances are in Ohm and bandwidths in MHz.
 
-Supply rejection and the photodiode dummy
------------------------------------------
+Supply rejection
+----------------
 
-Supply ripple at 100 MHz reaches ``outp - outn`` at 0.025 V/V at typical but
-0.099 V/V at fast_cold and 0.095 V/V at fast_hot, against 0.1 V/V. To
-separate the dummy's share, ``psrr`` was run once at every corner with the
-replica's 0.25 pF MIM replaced by an ideal 0.25 pF capacitor (a scratch copy
-of the netlist, not a project configuration):
+Supply ripple reaches ``outp - outn`` through two terms: the photodiode dummy,
+whose MIM follows the cap corner while the photodiode does not, converts the
+ripple on the replica's input into a difference, and mismatch between main
+and replica, pair and followers does the same. Both scale with the ripple on
+the TIAs' supply, which the filter cuts. As first landed (half-scale replica,
+no filter) ``psrr`` read 0.099 V/V at fast_cold, and 13 of 30 mismatch samples
+there exceeded 0.1 V/V. A full-scale replica alone gave 0.092 V/V at
+fast_cold (scratch netlist, schematic).
 
-.. list-table::
-   :header-rows: 1
+Now ``psrr`` reads at most 0.023 V/V at the locked corners and 0.022 V/V at
+the crossings (tables below). Over 30 mismatch samples at fast_cold (our row
+``psrr_mismatch_fast_cold``) the worst sample is 0.030 V/V, and at typical
+0.009 V/V. Our row ``psrr_margin`` holds every corner to 0.05 V/V, so that
+half of the limit stays for mismatch and wiring that the extraction of one
+cell does not show.
 
-   * - Corner
-     - MIM dummy (V/V)
-     - exact dummy (V/V)
-   * - typical
-     - 0.025
-     - 0.029
-   * - slow_cold
-     - 0.053
-     - 0.031
-   * - slow_hot
-     - 0.049
-     - 0.027
-   * - fast_cold
-     - 0.099
-     - 0.032
-   * - fast_hot
-     - 0.095
-     - 0.030
+Corners and crossings
+---------------------
 
-So the MIM's spread over the cap corners costs up to 0.07 V/V, a little more
-than the 0.06 V/V the plan allowed, and it is what leaves fast_cold without
-margin. The mismatch run (30 samples at typical) reads at most 0.059 V/V.
-A current-biased inverter, which keeps the ripple off the input node, is the
-plan's way to cut this term, and the layout must keep the dummy's wiring equal
-to the input's.
+The locked corners leave out the crossings that the specification's ranges
+allow: sf and fs at -40 C and 1.08 V, ff at 85 C and 1.08 V, ss with bcs
+passives and ff with wcs passives, and sf and fs at 1.32 V with the opposite
+temperature. Each block's shortest deck was run once at each crossing (the
+block decks at every corner with ``romtia_measure.corners``, which knows the
+crossings from ``signoff/crossed.toml``), and every front-end bench too. These
+runs are outside CI. Crossings that missed or held with less than 10% margin
+are rows of ``signoff/crossed.toml``, which CI runs: ``zt_low`` (390 Ohm at
+sf, 1.08 V, -40 C as first landed, 283 Ohm now) and ``zt_high`` (3284 Ohm at
+ss with bcs passives at 85 C, 9.5% margin).
+
+Front end at the crossings, from ``signoff sim`` of every bench on a scratch
+configuration with these corners (``tia_core`` extracted):
+
+===============  =======  =======  =======  =====  ======  ======  ======  =====  =====
+Crossing         Zt high  BW high  Zt low   noise  ripple  to high to low   wake   power
+===============  =======  =======  =======  =====  ======  ======  ======  =====  =====
+sf 1.08 V -40 C  5097     742      283      143    0.014   1.40    1.75    16.5   2.18
+fs 1.08 V -40 C  5215     730      56       144    0.014   1.41    1.83    18.0   2.13
+ff 1.08 V 85 C   4021     866      152      186    0.020   1.16    1.18    10.3   4.77
+ss bcs -40 C     3528     756      153      177    0.018   1.57    1.90    14.9   1.59
+ss bcs 85 C      3284     784      171      214    0.017   1.53    1.73    11.1   2.68
+ff wcs -40 C     6567     803      76       123    0.017   0.81    1.14    14.1   7.31
+ff wcs 85 C      5969     757      126      155    0.017   0.83    1.14    13.5   8.70
+sf 1.32 V 85 C   4355     925      174      182    0.021   1.00    1.10    11.7   7.63
+fs 1.32 V -40 C  4872     968      52       144    0.022   0.70    1.10    12.6   5.90
+===============  =======  =======  =======  =====  ======  ======  ======  =====  =====
+
+Zt in Ohm, BW in MHz, noise in nA rms, ripple in V/V at 100 MHz, switch and
+wake (the slower gain) in ns, power at low gain in mW. Every crossing decided
+all 254 bits of ``burst``, peaking stayed under 0.35 dB, the power-down
+current under 9.2 uA and the start-up of the bias under 15 ns.
+
+Block decks at the crossings (schematics, ``benches/blocks``):
+
+===============  ===========  ==========  ==========  ============  ==========
+Crossing         pulse (ns)   prep 1%     chain gain  chain BW      output CM
+                              (ns)        (V/V)       (GHz)         (V)
+===============  ===========  ==========  ==========  ============  ==========
+sf 1.08 V -40 C  0.85         75.4        2.60        1.81          0.318
+fs 1.08 V -40 C  0.83         75.4        2.74        1.82          0.349
+ff 1.08 V 85 C   0.59         54.5        2.50        2.40          0.268
+ss bcs -40 C     0.78         54.1        2.34        2.12          0.304
+ss bcs 85 C      0.74         54.5        2.14        2.29          0.250
+ff wcs -40 C     0.67         75.4        3.24        1.99          0.527
+ff wcs 85 C      0.70         76.1        2.94        2.10          0.450
+sf 1.32 V 85 C   0.57         54.5        2.55        2.49          0.405
+fs 1.32 V -40 C  0.52         54.1        2.94        2.36          0.506
+===============  ===========  ==========  ==========  ============  ==========
+
+The block deck of the pair and followers drives them from its own input
+level, so its output common mode differs a little from the front end's
+(0.266 V at ss with bcs passives at 85 C in the table above). The TIA's own
+deck gave 1564 to 2025 Ohm at high gain over the crossings, above the
+1.55 kOhm budget.
+
+What failed at the crossings as first landed: the low gain at sf, 1.08 V,
+-40 C (390 Ohm), and the output common mode at slow_hot and ss with bcs
+passives at 85 C (0.21 V and 0.20 V against the datasheet's 0.25 V). Both are
+mended, above.
+
+Mismatch
+--------
+
+``signoff`` draws the mismatch samples with fixed seeds.
+
+=============================  ==========  =======  ============================
+Row                            Corner      Samples  Worst sample
+=============================  ==========  =======  ============================
+``psrr_mismatch``              typical     30       0.009 V/V
+``psrr_mismatch_fast_cold``    fast_cold   30       0.030 V/V
+``switch_to_high_mismatch``    slow_cold   10       1.72 ns
+``switch_to_low_mismatch``     slow_cold   10       2.22 ns
+``dark_offset_mismatch``       slow_cold   10       11.6 mV
+=============================  ==========  =======  ============================
+
+The dark offset spreads more at fast_cold: 10 samples there (``signoff sim``
+of ``offset`` on a scratch configuration) gave -3.3 to 12.7 mV at high gain
+and -12.0 to 5.5 mV at low gain, inside the 20 mV that the datasheet gives the
+slicer. The low gain at sf, 1.08 V, -40 C over 10 samples (scratch run of
+``ac``) ranged from 251 to 299.7 Ohm, with a nominal 283 Ohm, so that crossing
+has no margin left for mismatch.
+
+Layout
+------
+
+``tia_core`` is drawn by ``layout/tia_core.tcl`` with the kit's Magic device
+generators: hand-placed rows of 4 um fingers with a tied-off dummy finger at
+each end of every row, straight metal, the rails at the top (vdd, vtia) and
+bottom (vss). Left to right: the devices that share a diffusion net with their
+replica (both headers of each kind and the gain-drop enables ``MNG``), drawn
+as one interdigitated row per pair; the main TIA; RF and RFR as matched rppd
+segments side by side; the replica as the main's mirror image; the photodiode
+dummy; the hold switch and its dummies; the hold MIM; the latch. The cell is
+175 by 45 um. The inverters, feedback MOS and gain-drop loads of main and
+replica are mirrored pairs about RF, not interdigitated: interleaving ``MN1``
+with ``MN1R`` cost 7.4% of the TIA's bandwidth at slow_cold, against 5.8%
+for the mirrored pairs.
+
+Wiring capacitance on the nets that matter, summed from the extracted netlist
+(``signoff extract signoff/tia_core.toml tia_core``):
+
+===================  ============
+Net                  Wiring (fF)
+===================  ============
+``iin``              24.2
+``inr``              26.2
+``tia_out``          32.6
+``tia_ref``          30.4
+``hold``             70.3
+``iin`` to tia_out   4.0
+===================  ============
+
+``iin`` carries a lead as long as the run to the photodiode dummy, so that
+both inputs see the same wiring.
+
+What extraction changed, from the same benches with ``--schematic`` (the
+schematic run keeps the reduced outside wire loads, so the difference is the
+cell's own wiring):
+
+==========  ================  ================  ===============  ==================
+Corner      BW high (MHz)     noise (nA)        ripple (V/V)     Zt high (Ohm)
+            schem. / extr.    schem. / extr.    schem. / extr.   schem. / extr.
+==========  ================  ================  ===============  ==================
+typical     863 / 837         162.4 / 162.3     0.0029 / 0.0020  4841 / 4841
+slow_cold   689 / 662         157.5 / 156.2     0.0123 / 0.0129  4572 / 4572
+slow_hot    708 / 680         189.7 / 188.2     0.0119 / 0.0125  4331 / 4331
+fast_cold   990 / 970         137.3 / 137.4     0.0240 / 0.0226  5150 / 5150
+fast_hot    931 / 910         174.2 / 174.3     0.0237 / 0.0224  4668 / 4667
+==========  ================  ================  ===============  ==================
+
+The low gain did not move (at most 185 Ohm either way). The bandwidth lost 2%
+to 4%, almost all of it to the capacitance between ``iin`` and ``tia_out``.
+``signoff/tia_core.toml`` adds DRC, LVS and our own row on the cell alone: the
+TIA's own high-gain transimpedance against its 1.55 kOhm budget (1656 to
+1965 Ohm extracted).
 
 Estimated wire loads
 --------------------
 
-Until the cells are drawn, ``romtia_afe`` adds these capacitances to ground,
-scaled by its parameter ``wire_load``:
+``romtia_afe`` adds these capacitances to ground, scaled by its parameter
+``wire_load``, for the wiring between blocks, which is not drawn. ``tia_core``
+carries its own wiring in its extraction, so on its nets only the runs outside
+it remain.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Net
-     - Load (fF)
-   * - ``iin``
-     - 15
-   * - ``tia_out``, ``tia_ref``
-     - 10 each
-   * - ``prep``
-     - 20
-   * - ``pulse``, ``pulse_b``
-     - 10 each
-   * - pair outputs
-     - 8 each
-   * - ``outp``, ``outn``
-     - 15 each
-   * - ``nbias``
-     - 20
+==================  ============  ==========================================
+Net                 Load (fF)     Split
+==================  ============  ==========================================
+``iin``             8             pad to the cell (was 15 with the cell's share)
+``tia_out``,        5 each        cell to the pair (were 10 each)
+``tia_ref``
+``prep``            20            prepare MIM to the switch
+``pulse``,          10 each       monostable to the switch
+``pulse_b``
+pair outputs        8 each
+``outp``, ``outn``  15 each
+``nbias``           20
+==================  ============  ==========================================
 
 CPU time
 --------
 
-Each bench's CPU time at typical, from ``signoff sim signoff/romtia.toml
-BENCH --corner typical`` under ``/usr/bin/time`` on this machine (one ngspice
-thread a run). ``psrr`` includes its 30 mismatch samples. A whole
-``signoff run signoff/romtia.toml`` over the five corners, with the mismatch
-run and the planted fault, took 1 min 19 s on 8 cores and 8 min 47 s of CPU.
+CPU time of one run of each bench at typical, from ``signoff sim
+signoff/romtia.toml BENCH --corner typical -j 1`` under ``/usr/bin/time``,
+eight benches at a time on this machine's 8 cores (one ngspice thread a run).
+A bench with mismatch rows ran its samples too, and the figure is the total
+divided by the runs. A whole ``signoff run signoff/romtia.toml`` over the five
+corners, with the mismatch runs and the planted fault, took 6 min 14 s on
+8 cores and 43 min of CPU.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Simulated
-     - CPU (s)
-   * - ``ac``
-     - 20 ns, then ac at both gains
-     - 6.3
-   * - ``noise``
-     - 20 ns, then noise
-     - 4.3
-   * - ``psrr``
-     - 20 ns, then ac, 31 runs
-     - 90.8
-   * - ``switch``
-     - 4 copies for 40 ns, then ac
-     - 52.6
-   * - ``wake``
-     - 4 copies for 1.1 us
-     - 9.5
-   * - ``startup``
-     - 60 ns
-     - 7.6
-   * - ``power``
-     - 2 copies for 20 ns
-     - 6.1
-   * - ``pd``
-     - 200 ns
-     - 2.5
-   * - ``droop``
-     - 2 copies for 10 us
-     - 7.1
-   * - ``burst``
-     - 254 ns
-     - 14.6
-   * - ``burst_long``
-     - 382 ns
-     - 20.6
+================  ====================================  ========
+Bench             Simulated                             CPU (s)
+================  ====================================  ========
+``ac``            20 ns, then ac at both gains           18.7
+``noise``         20 ns, then noise                      9.4
+``psrr``          20 ns, then ac (61 runs)               3.7
+``switch``        2 copies, lit and dark, 120 ns each    35.9
+``wake``          4 copies for 1.1 us                    28.3
+``startup``       60 ns                                  20.8
+``startup_ramp``  3 copies for 10.3 us                   38.2
+``power``         2 copies for 20 ns                     15.8
+``pd``            200 ns                                 5.3
+``droop``         2 copies for 10 us                     17.7
+``offset``        2 copies for 20 ns (11 runs)           14.3
+``burst``         254 ns                                 41.7
+``burst_long``    382 ns                                 60.7
+================  ====================================  ========

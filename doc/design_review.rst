@@ -5,9 +5,14 @@ The plan was reviewed before any circuit was designed, from the specification
 and the plan alone, by working concrete cases through it (R1 to R8). A second
 reading added two cases (S1 and S2). The latched hold node changed the
 architecture, and that change was reviewed the same way from the
-specification, the plan and a description of the change (L1 and L2). Figures
-in the table come from ``signoff run signoff/romtia.toml`` on the schematics,
-unless a row names another run. Each fault is kept here with the test or run that
+specification, the plan and a description of the change (L1 and L2). The
+landed front end was then read and run at crossed corners and over mismatch
+(C1 to C7). Its fixes changed the architecture again (supply filter,
+full-scale replica, clocked latch), and a fresh reviewer who saw only the
+specification, the plan and a description of the change found B1 and B2. Figures
+in the table come from ``signoff run`` on ``signoff/romtia.toml`` and
+``signoff/crossed.toml``, with ``tia_core`` extracted from its layout and
+the other cells as schematics, unless a row names another run. Each fault is kept here with the test or run that
 covers it. "Pending" means the part that carries the test is not built yet and
 the case stands in ``signoff/pending``.
 
@@ -43,9 +48,9 @@ the case stands in ``signoff/pending``.
        keeps the operating point within 2 mV of it (at most 0.007 mV). Our
        row ``switch_agrees_ac`` holds the switch bench's final low-gain
        transimpedance within 2% of the small-signal one at the same held
-       voltage. It misses at slow_cold (2.25%) through the low-gain TIA's
-       nonlinearity at the bench's 30 uA, not a hold error, and stands in
-       ``signoff/pending``.
+       voltage. It misses at slow_cold (5.76%) and slow_hot (2.24%) through the low-gain TIA's
+       nonlinearity at the bench's 30 uA, not a hold error (0.55% at 3 uA),
+       and stands in ``signoff/pending``.
    * - R3
      - At low gain RF drops about fifteenfold and the pair's capacitance on
        ``tia_out`` makes the loop peak above 1 dB.
@@ -145,5 +150,87 @@ the case stands in ``signoff/pending``.
      - Once drawn, ``tia_core`` gets its layout key so that ``ac``, ``noise``
        and ``psrr`` simulate its extraction and fail without it, and an
        analog configuration of its own.
-     - Pending: the ``tia_core_layout`` item of ``signoff/pending`` says
-       that these rows stand on the schematic until then.
+     - ``tia_core`` is drawn. ``signoff/romtia.toml`` and
+       ``signoff/crossed.toml`` give it its layout with parasitics "c", so
+       every bench simulates the extraction, and ``signoff/tia_core.toml``
+       judges its DRC, LVS and own row.
+   * - C1
+     - Supply rejection had no margin: 0.0989 V/V at fast_cold against 0.1,
+       and 13 of 30 mismatch samples at fast_cold above 0.1 (worst 0.145).
+       The dummy MIM follows the cap corner while the photodiode does not,
+       the half-scale replica carried unscaled loads, and each self-biased
+       TIA carries about half its supply's ripple.
+     - Serious
+     - Full-scale replica with identical loads, and both TIAs on ``vtia``,
+       filtered by 66 Ohm and 90 pF (leaf ``supply_filter``). The gain-drop
+       loads get their own headers from vdd so that a gain change doesn't
+       step ``vtia``.
+     - ``psrr`` at every locked corner (at most 0.023 V/V extracted) and
+       crossing (design notes), our row ``psrr_margin`` (0.05 V/V at every
+       corner) and our row ``psrr_mismatch_fast_cold``, 30 samples at
+       fast_cold, each at most 0.1 V/V (worst 0.030).
+   * - C2
+     - Low gain missed at sf, 1.08 V, -40 C: 390 Ohm against 300.
+     - Serious
+     - The filter's drop lowers the TIAs' input level, which gives the feedback
+       MOS its overdrive back, and a larger gain-drop load lowers the low gain
+       further (283 Ohm).
+     - Row ``zt_low`` of ``signoff/crossed.toml`` at every crossing.
+   * - C3
+     - Main and replica fingers differed in width, so they could not be
+       matched in layout.
+     - Serious (for C1)
+     - Full-scale replica, every device on a 4 um unit finger.
+     - LVS of the drawn ``tia_core`` (``signoff/tia_core.toml``), where the
+       devices that share a diffusion net with their replica are
+       interdigitated and the rest are mirrored pairs about RF and RFR
+       (design notes, Layout).
+   * - C4
+     - The leaf schematics had no wires, so xschem showed no circuit.
+     - Moderate
+     - ``tia_core`` is redrawn as a circuit, and the new ``supply_filter``
+       is drawn with wires. The other five leaves follow with the datasheet.
+     - The netlist of the redrawn ``tia_core`` was compared device for device
+       with the target netlist of the new design, and LVS matches it with the
+       layout.
+   * - C5
+     - Start-up was shown only from an instant supply with every node at 0 V.
+     - Moderate
+     - None needed in the circuit. The hold latch powers up in either state,
+       so the datasheet says that the first start edge defines the gain.
+     - ``startup_ramp`` at slow_cold and fast_hot (our rows ``ramp_bias``,
+       ``ramp_tia_out``, ``ramp_tia_ref``, ``ramp_first_edge``): after a
+       10 us ramp with ``pd`` low the bias and both TIAs agree with a
+       settled copy, and the first start edge lands the hold on its rail at
+       either gain.
+   * - C6
+     - Two empty files in ``benches/``.
+     - Minor
+     - Removed.
+     - None needed.
+   * - C7
+     - With ``vgain`` stepped at the datasheet's 80 ns setup, the switch to
+       low gain took 2.67 ns at slow_cold, so the logic's start gate (about
+       0.47 ns by the slow Liberty) would take it over 3 ns.
+     - Serious
+     - Clocked latch feedback (off while the switch is closed), 8/4 um, and a
+       6 um hold MIM. ``switch`` now steps ``vgain`` exactly 80 ns before
+       the edge.
+     - Our rows ``switch_budget_high`` and ``switch_budget_low`` (2.5 ns at
+       every corner, worst 2.16 ns) and ``switch_to_high_mismatch`` and
+       ``switch_to_low_mismatch`` (10 samples at slow_cold, worst 2.22 ns).
+       The crossings are in the design notes (at most 1.9 ns).
+   * - B1
+     - The filter's drop lowers the TIA level, which is the pair's input, so
+       the pair's tail keeps less than the plan's 0.1 V at slow_cold.
+     - Minor
+     - None needed: the tail is read in the design notes at slow_cold and the
+       cold crossings, and the transimpedance and bandwidth rows hold there.
+     - ``ac`` at every locked corner and crossing; tail voltages in the design
+       notes.
+   * - B2
+     - Two crossings hold with less than 10% margin: ``zt_high`` at ss with
+       bcs passives at 85 C and ``zt_low`` at sf, 1.08 V, -40 C.
+     - Minor
+     - Both are rows of ``signoff/crossed.toml``.
+     - ``signoff run signoff/crossed.toml``.

@@ -4,7 +4,8 @@ Design failures
 Each failure met while designing, with its cause and the fix. Figures name the
 deck or bench that showed them: block decks are in ``benches/blocks``, and
 bench names are those of ``signoff/romtia.toml``. All are schematic
-simulations.
+simulations, except where a note on the layout compares the extracted
+``tia_core`` with its schematic.
 
 TIA (tia_core)
 --------------
@@ -74,6 +75,69 @@ Footer against supply rejection
    fast_cold from 0.025 to 0.031 V/V at the TIA output (``tia_core_ac.sp``), which the
    front end can't afford at 0.099 V/V against 0.1. The header stays.
 
+Supply rejection without margin (``psrr``)
+   As first landed, ``psrr`` read 0.099 V/V at fast_cold against 0.1 V/V, and
+   13 of 30 mismatch samples at fast_cold were above 0.1 (worst 0.145). A
+   full-scale replica alone brought fast_cold to 0.092 V/V: the photodiode
+   dummy still follows the cap corner while the photodiode does not, and each
+   self-biased inverter still carries its supply's ripple onto its input.
+   Fix: both TIAs run from ``vtia``, a node filtered by 66 Ohm and 90 pF
+   (leaf ``supply_filter``). 0.023 V/V at fast_cold, 0.030 V/V worst of 30
+   samples there.
+
+Low-gain shelf from the shared filter (``stability_low``)
+   With the filter, ``ac`` read 1.1 to 2.5 dB of low-gain "peaking" at
+   tia_out. It was no resonance but a shelf: below the filter's corner the
+   main TIA's signal current moves ``vtia``, which moves ``tia_out`` and
+   ``tia_ref`` alike. The differential output was flat. Fix: the peaking is
+   read on ``tia_out - tia_ref``, what the pair sees, and ``ac`` still prints
+   the single-ended shelf (``shelf_low_db``).
+
+Gain change stepping the filtered supply (``switch``)
+   With the gain-drop loads on the filtered supply, their current (on at low
+   gain only) stepped ``vtia`` at every gain change, and the switch to low
+   gain settled with the filter's 6 ns: 4.5 ns at slow_cold and 9.9 ns at sf
+   1.08 V -40 C (scratch copy of ``switch`` with ``vgain`` stepped 80 ns
+   before the edge). Fix: the gain-drop loads have their own power-down
+   headers straight from vdd (``MPHG``, ``MPHGR``).
+
+Switch to low gain after the 80 ns setup time (``switch_budget_low``)
+   With ``vgain`` stepped 80 ns before the start edge, the switch to low gain
+   took 2.67 ns at slow_cold, which leaves nothing for the logic's start gate
+   within 3 ns. The prepared voltage is still 0.7% short at 80 ns, the
+   sharing loss takes another 1.8%, and the weak latch (2/1 um) pulled the
+   rest with a time constant near 0.8 ns, while the feedback MOS at
+   slow_cold turns a few millivolts on its gate into percent of gain. A
+   stronger latch (4/2 um) alone gave 1.78 ns, but see the next note. Fix:
+   clocked latch feedback, 8/4 um, and a 6 um hold MIM (2.16 ns at slow_cold
+   on the extracted layout, 2.22 ns worst of 10 mismatch samples).
+
+Stronger latch against track mode (``track_hold``)
+   The 4/2 um latch made the operating point of ``track`` bistable: at the
+   fast corners the latch's NMOS could hold the hold node low against
+   ``vgain``'s 700 Ohm, and ``ac`` found that state at fast_cold (hold offset
+   877 mV, low gain 5066 Ohm). In a transient the 20 pF on prep overrides the
+   latch, but not in DC. Fix: the feedback inverter has series enables on
+   ``pulse`` and ``pulse_b``, so it is off whenever the switch is closed and
+   never fights it.
+
+Low gain at a crossing (``zt_low`` at sf_low_cold)
+   At sf, 1.08 V, -40 C the first landed TIA gave 390 Ohm against 300 Ohm:
+   the slow NMOS feedback device had less overdrive while the fast PMOS raised
+   the input level. The filter's drop lowers the input level, which gives the
+   feedback MOS back its overdrive: 291 Ohm there (schematic, with the
+   gain-drop headers from vdd), and 283 Ohm with the gain-drop load one
+   finger larger (extracted ``tia_core``). A sixth finger on the feedback MOS brought it
+   to 220 Ohm but slowed the switch to low gain to 2.56 ns at fs 1.32 V -40 C,
+   where the low gain becomes 25 Ohm, so it was not kept. The case is a row of
+   ``signoff/crossed.toml``.
+
+Output common mode at slow_hot
+   The crossing runs of ``diffpair_chain.sp`` and the front end showed the
+   followers' output at 0.21 V at slow_hot and 0.20 V at ss with bcs passives
+   at 85 C, below the datasheet's 0.25 V. Fix: followers 32 um in place of
+   16 um (0.26 V at ss with bcs passives at 85 C).
+
 Pulse generator (monostable)
 ----------------------------
 
@@ -119,6 +183,31 @@ Bias start-up
    weak pull-down and 96 fF of decoupling. Fix: stronger kick path and 54 fF
    MIMs (11.6 ns at typical and 15.0 ns at slow_cold in ``startup``).
 
+Layout (tia_core)
+-----------------
+
+Bandwidth lost to wiring
+   The first drawing lost 12% of the TIA's own bandwidth at slow_cold against
+   its schematic (ac bench on ``tia_core`` alone), 9% of it from 11.6 fF of
+   coupling between ``iin`` and ``tia_out``. Fix: drain metal only under its
+   own band, source bands beside the gate bars, contacts over part of the
+   finger width, and the ``tia_out`` and ``iin`` tracks apart. 5.8% at
+   slow_cold now.
+
+Interdigitated inverter NMOS
+   Interleaving ``MN1`` with ``MN1R`` in one row (separate gate lines)
+   matched in LVS but lost 7.4% of the TIA's bandwidth at slow_cold, from
+   6.1 fF between ``iin`` and ``tia_out`` and coupling between main and
+   replica. The two stay mirrored pairs about RF and RFR. Only the devices that
+   share a diffusion net with their replica (headers, ``MNG``) are
+   interdigitated.
+
+Photodiode dummy's wiring
+   The first drawing had 11 fF more wiring on ``inr`` than on ``iin``, so the
+   replica's input was heavier than the main's by about 2%. Fix: ``iin`` gets
+   a lead of the same length and width as the run to the dummy MIM (24.4 fF
+   against 25.6 fF now).
+
 Benches and measurement
 -----------------------
 
@@ -131,11 +220,14 @@ Slicer framing
 
 Low-gain transimpedance against the small-signal one (our row ``switch_agrees_ac``)
    At slow_cold the switch bench's final low-gain transimpedance reads 2.25%
-   above ``ac`` at the same held voltage, against 2%. The held voltage is
-   right (the latch holds the rail). A DC sweep at slow_cold gives 218.4 Ohm
-   small-signal, 220.0 Ohm at 10 uA and 223.3 Ohm at 30 uA, the light the
-   bench uses, so the low-gain TIA's own nonlinearity makes the difference.
-   Not fixed: the row stands in ``signoff/pending`` with its figure.
+   above ``ac`` at the same held voltage, against 2%, as first landed. The
+   held voltage is right (the latch holds the rail). A DC sweep at slow_cold
+   gave 218.4 Ohm small-signal, 220.0 Ohm at 10 uA and 223.3 Ohm at 30 uA,
+   the light the bench uses, so the low-gain TIA's own nonlinearity makes the
+   difference. With the filtered supply the low gain is lower and steeper in
+   the feedback MOS's overdrive, and the row reads 5.76% at slow_cold and 2.24% at slow_hot; with
+   3 uA in place of 30 uA the same comparison gives 0.55%. Not fixed: the row
+   stands in ``signoff/pending`` with its figure.
 
 Two DC states of the hold latch in a block deck
    At slow_cold the TIA small-signal block deck found the operating point with
@@ -157,3 +249,17 @@ Floating hold nodes in the switch bench's check
    transient fallback for its operating point, because the four transient
    copies' hold nodes float in DC, where ``.ic`` does not hold them. Fix: their
    switches are closed by ``track`` for that phase too.
+
+Separate lit and dark copies under mismatch
+   ``switch`` took the transimpedance as a lit copy minus a dark copy. Over
+   mismatch each copy draws its own devices, so their dark outputs differ by
+   millivolts, which is hundreds of ohms at 10 or 30 uA: 10 samples at
+   slow_cold gave a final low gain from -46 to 761 Ohm. Fix: each direction is
+   one copy, run lit and then dark again after ``alterparam`` and ``reset``.
+
+Planted circuit fault hidden by the layout
+   The planted fault shortened RF in the schematic of ``tia_core``. Once
+   ``tia_core`` is simulated from its extracted layout, a schematic slip there
+   changes nothing that the benches see. Fix: the planted circuit fault is a
+   decade slip in one of the pair's load resistors, a cell that stays
+   schematic.

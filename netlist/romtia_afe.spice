@@ -4,17 +4,19 @@
 
 xprepare vgain prep vss prepare
 xmono start track pd pulse pulse_b vdd vss monostable
-xtia iin tia_out tia_ref prep pulse pulse_b pd vdd vss tia_core
+xfilter vdd vtia vss supply_filter
+xtia iin tia_out tia_ref prep pulse pulse_b pd vtia vdd vss tia_core
 xpair tia_out tia_ref pair_p pair_n nbias vdd vss diffpair
 xfollow pair_p pair_n outp outn nbias vdd vss followers
 xbias pd nbias pbias vdd vss bias
 
-* estimated wire loads
-* Schematic runs only: set wire_load=0 once a cell is simulated from its
-* extracted layout, which carries its own wiring.
-cw_iin iin vss {wire_load*15f}
-cw_tia_out tia_out vss {wire_load*10f}
-cw_tia_ref tia_ref vss {wire_load*10f}
+* estimated wire loads between the blocks
+* tia_core is drawn and extracted, so its own wiring is in its netlist. The
+* loads on iin, tia_out and tia_ref are only the runs outside it (pad to
+* input, outputs to the pair), equal on main and replica.
+cw_iin iin vss {wire_load*8f}
+cw_tia_out tia_out vss {wire_load*5f}
+cw_tia_ref tia_ref vss {wire_load*5f}
 cw_prep prep vss {wire_load*20f}
 cw_pulse pulse vss {wire_load*10f}
 cw_pulse_b pulse_b vss {wire_load*10f}

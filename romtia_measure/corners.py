@@ -5,11 +5,19 @@ import tomllib
 from pathlib import Path
 
 LIMITS = Path("signoff/romtia.limits.toml")
+CROSSED = Path("signoff/crossed.toml")
 
 
-def corners(path=LIMITS):
-    with open(path, "rb") as handle:
-        return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+def corners(paths=(LIMITS, CROSSED)):
+    """The locked corners and the crossings, by name."""
+    table = {}
+    for path in paths:
+        with open(path, "rb") as handle:
+            for corner in tomllib.load(handle)["corner"]:
+                if corner["name"] in table:
+                    raise ValueError(f"corner {corner['name']} is defined twice")
+                table[corner["name"]] = corner
+    return table
 
 
 def corner_lines(corner):

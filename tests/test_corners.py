@@ -26,3 +26,21 @@ def test_unknown_corner_is_usage_error(capsys):
     assert corners.main(["nowhere"]) == 2
     assert corners.main(["fast_hot"]) == 0
     assert "mos_ff" in capsys.readouterr().out
+
+
+def test_crossings_are_known():
+    text = corners.corner_lines(corners.corners()["sf_low_cold"])
+    assert "mos_sf" in text and "res_wcs" in text and ".temp -40" in text
+    assert "vsup=1.08" in text
+
+
+def test_corner_defined_twice_refused(tmp_path):
+    first = tmp_path / "first.toml"
+    first.write_text('[[corner]]\nname = "typical"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n')
+    with pytest.raises(ValueError):
+        corners.corners((first, first))
+
+
+def test_missing_corner_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        corners.corners((tmp_path / "none.toml",))

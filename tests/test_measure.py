@@ -187,12 +187,13 @@ def test_post_burst(tmp_path):
     assert figures["burst2_prep_v"] == pytest.approx(VDD)
 
 
-def test_post_switch(tmp_path):
-    times = grid(40e-9, 5e-12)
-    edge = 5e-9 + 50e-12
+@pytest.mark.parametrize("rise, stop", [(5e-9, 40e-9), (85e-9, 120e-9)])
+def test_post_switch(tmp_path, rise, stop):
+    times = grid(stop, 5e-12)
+    edge = rise + 50e-12
     rows = []
     for t in times:
-        start = VDD if t > 5e-9 + 50e-12 else 0.0
+        start = VDD if t > edge else 0.0
         high = exponential(t, edge, 300.0, 3500.0, 0.4e-9)
         low = exponential(t, edge, 3500.0, 250.0, 0.8e-9)
         rows.append((t, VDD, start, start, high, low))

@@ -2,6 +2,7 @@
 
 .include corner.spice
 .include ../../build/netlist/tia_core.spice
+.include ../../build/netlist/supply_filter.spice
 
 .param supply={vsup}
 
@@ -31,7 +32,8 @@ cpd iin 0 0.5p
 cout tia_out 0 70f
 cref tia_ref 0 70f
 
-x1 iin tia_out tia_ref prep pulse pulse_b pd vdd vss tia_core
+xfilter_1 vdd vtia_1 vss supply_filter
+x1 iin tia_out tia_ref prep pulse pulse_b pd vtia_1 vdd vss tia_core
 
 .control
 set num_threads=1

@@ -1,0 +1,46 @@
+* tia_core alone: high-gain transimpedance and bandwidth, photodiode current into iin
+.option method=gear reltol=1e-4
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+
+* vtia through the front end's supply filter
+xrtia vdd vtia vss rppd w=5e-6 l=1e-6 m=1 b=0
+xctia vtia vss cap_cmim w=50e-6 l=50e-6 m=24
+
+* controls: powered up, hold switch closed on a stiff prepared level of 0 V (high gain)
+vpd pd_source 0 0
+rpd pd_source pd 100
+vpulse pulse_source 0 {vdd}
+rpulse pulse_source pulse 100
+vpulse_b pulse_b_source 0 0
+rpulse_b pulse_b_source pulse_b 100
+vprep prep_source 0 0
+rprep prep_source prep 1
+xcprep prep vss cap_cmim w=115.5e-6 l=115.5e-6 m=1
+
+* photodiode with its pad, and the differential pair's gates on each output
+ipd vdd iin dc 0 ac 1
+cpd iin 0 0.5p
+xcout tia_out vss cap_cmim w=6.83e-6 l=6.83e-6 m=1
+xcref tia_ref vss cap_cmim w=6.83e-6 l=6.83e-6 m=1
+
+xdut iin tia_out tia_ref prep pulse pulse_b pd vtia vdd vss tia_core
+
+.control
+set num_threads=1
+op
+print v(xdut.hold)
+ac dec 50 1meg 20g
+let zt = mag(v(tia_out) - v(tia_ref))
+* signed at 10 MHz, where the phase lag is small: current into iin pulls tia_out down
+let zt_real = -real(v(tia_out) - v(tia_ref))
+meas ac zt_high_ohm find zt_real at=10meg
+meas ac zt_mid find zt at=10meg
+let edge = zt_mid / sqrt(2)
+meas ac bw_high_hz when zt=edge fall=last
+let bw_high_mhz = bw_high_hz / 1e6
+echo "bw_high_mhz = $&bw_high_mhz"
+.endc
+
+.end

@@ -1,0 +1,23 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -120 -140 0 1 {name=p1 lab=vdd}
+C {iopin.sym} 280 0 0 0 {name=p2 lab=vtia}
+C {iopin.sym} -120 160 0 1 {name=p3 lab=vss}
+N -120 -140 0 -140 {lab=vdd}
+N 0 -140 0 -90 {lab=vdd}
+C {sg13g2_pr/rppd.sym} 0 -60 0 0 {name=RS w=5e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {66 Ohm at typical, a small drop at the slow
+corners, where the self-biased inverters draw least} 60 -110 0 0 0.2 0.2 {}
+N 0 -30 0 0 {lab=vtia}
+N 0 0 160 0 {lab=vtia}
+N 160 0 280 0 {lab=vtia}
+N 160 0 160 30 {lab=vtia}
+C {sg13g2_pr/cap_cmim.sym} 160 60 0 0 {name=CS model=cap_cmim w=50e-6 l=50e-6 m=24 spiceprefix=X}
+T {90 pF, corner near 27 MHz with RS,
+ripple on vtia cut about 4x at 100 MHz} 280 50 0 0 0.2 0.2 {}
+N 160 90 160 160 {lab=vss}
+N -120 160 160 160 {lab=vss}

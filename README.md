@@ -11,10 +11,11 @@ capacitors, for 1.08 V to 1.32 V and -40 C to 85 C.
 
 ```
  vgain --[prepare: Rprep, Cprep]-- prep --+
- start, track --[monostable]-- pulse, pulse_b --[hold switch]-- hold --+-- feedback MOS, gain-drop load (main)
-                                                                       +-- the same (replica)
+ start, track --[monostable]-- pulse, pulse_b --[hold switch]-- hold (latched) --+-- feedback MOS, gain-drop load (main)
+                                                                                 +-- the same (replica)
+ vdd --[supply_filter: 66 Ohm, 90 pF]-- vtia --> both TIAs
  iin --[TIA: inverter, RF || MOS]---------------- tia_out --+
-       [replica TIA, half scale, 0.25 pF dummy] -- tia_ref --+--[diff pair]--[followers]-- outp, outn (150 fF each)
+       [replica TIA, full scale, 0.5 pF dummy] -- tia_ref --+--[diff pair]--[followers]-- outp, outn (150 fF each)
  pd --[constant-gm bias, start-up, power-down]-- nbias; pd also to the TIA's power switches and the pulse gate
 ```
 
@@ -27,51 +28,71 @@ and the failures met on the way in [doc/failures.rst](doc/failures.rst).
 
 Every figure below comes from one `signoff run signoff/romtia.toml` over the
 five corners (typical; ss at 1.08 V and -40 C or 85 C; ff at 1.32 V and -40 C
-or 85 C) and a 30-sample mismatch run at typical. All are simulations of the
-schematics, with the kit's junction areas and the estimated wire loads in
-`romtia_afe`: nothing is drawn yet, so no figure comes from an extracted
-layout, although the specification asks for extracted figures for the
-transimpedance, bandwidth, noise and supply-rejection rows. "Own" rows are the
-project's checks of the plan's review faults.
+or 85 C), with the mismatch runs (30 samples at typical and at fast_cold, 10
+at slow_cold). `tia_core` is drawn and every bench simulates its extraction
+(Magic, capacitance only); the other cells are schematics with the estimated
+wiring between blocks in `romtia_afe`. So each figure is "extracted" in the
+specification's sense for the rows it asks extracted (transimpedance,
+bandwidth, noise, supply rejection), with the rest of the front end on its
+schematic. `signoff run signoff/tia_core.toml` adds DRC, LVS and our own row
+on the cell alone (PASS), and `signoff run signoff/crossed.toml` holds the two
+crossed-corner rows with the least margin (PASS). "Own" rows are the project's
+checks of the review's faults.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| `zt_high` | at least 3000 Ohm | 4296 | slow_hot | met (binding) |
-| `bw_high` | at least 600 MHz | 638 | slow_cold | met (binding) |
-| `zt_low` | at most 300 Ohm | 246.5 | slow_hot | met (binding) |
-| `stability_high` | at most 1 dB | 0.6728 | slow_cold | met (binding) |
-| `stability_low` | at most 1 dB | 0.0001291 | slow_cold | met (binding) |
-| `noise_high` | at most 250 nA | 219.4 | slow_hot | met (binding) |
-| `switch_to_high` | at most 3 ns | 1.814 | slow_cold | met (binding) |
-| `switch_to_low` | at most 3 ns | 2.478 | slow_cold | met (binding) |
-| `wake_high` | at most 30 ns | 16.25 | slow_cold | met (binding) |
-| `wake_low` | at most 30 ns | 16.43 | slow_cold | met (binding) |
-| `startup` | at most 20 ns | 14.95 | slow_cold | met (binding) |
-| `psrr` | at most 0.1 V/V | 0.09892 | fast_cold | met (binding) |
-| `psrr_mismatch` | at most 0.1 V/V | 0.05934 | typical sample 15 | met (binding) |
-| `power_high` | at most 12 mW | 3.82 | typical | met (binding) |
-| `power_low` | at most 12 mW | 4.237 | typical | met (binding) |
+| `zt_high` | at least 3000 Ohm | 4331 | slow_hot | met (binding) |
+| `bw_high` | at least 600 MHz | 661.6 | slow_cold | met (binding) |
+| `zt_low` | at most 300 Ohm | 184.8 | slow_hot | met (binding) |
+| `stability_high` | at most 1 dB | 0.304 | slow_cold | met (binding) |
+| `stability_low` | at most 1 dB | 0.00014 | slow_cold | met (binding) |
+| `noise_high` | at most 250 nA | 188.2 | slow_hot | met (binding) |
+| `switch_to_high` | at most 3 ns | 1.688 | slow_cold | met (binding) |
+| `switch_to_low` | at most 3 ns | 2.161 | slow_cold | met (binding) |
+| `wake_high` | at most 30 ns | 16.32 | slow_cold | met (binding) |
+| `wake_low` | at most 30 ns | 17.91 | slow_cold | met (binding) |
+| `startup` | at most 20 ns | 15.92 | slow_cold | met (binding) |
+| `psrr` | at most 0.1 V/V | 0.0226 | fast_cold | met (binding) |
+| `psrr_mismatch` | at most 0.1 V/V | 0.0090 | typical sample 29 | met (binding) |
+| `power_high` | at most 12 mW | 3.60 | typical | met (binding) |
+| `power_low` | at most 12 mW | 4.45 | typical | met (binding) |
 | `function_typical` | at least 381 bits | 381 | typical | met (binding) |
 | `function_corners` | at least 254 bits | 254 | every corner | met (binding) |
-| `pd_current` | at most 20 uA | 8.728 | fast_hot | met (stretch) |
-| `droop` | at most 10 mV | 0.07585 | fast_hot | met (stretch) |
-| `track_hold` | at most 2 mV | 0.006472 | slow_hot | met (own) |
-| `prepare_settled` | at most 1 % of vdd | 0.1041 | slow_hot | met (own) |
-| `switch_agrees_ac` | at most 2 % | 2.248 | slow_cold | missed (own) |
+| `pd_current` | at most 20 uA | 9.13 | fast_hot | met (stretch) |
+| `droop` | at most 10 mV | 0.038 | fast_hot | met (stretch) |
+| `track_hold` | at most 2 mV | 0.013 | fast_hot | met (own) |
+| `prepare_settled` | at most 1 % of vdd | 0.104 | slow_hot | met (own) |
+| `psrr_margin` | at most 0.05 V/V | 0.0226 | fast_cold | met (own) |
+| `psrr_mismatch_fast_cold` | at most 0.1 V/V | 0.0303 | fast_cold sample 5 | met (own) |
+| `switch_budget_high` | at most 2.5 ns | 1.688 | slow_cold | met (own) |
+| `switch_budget_low` | at most 2.5 ns | 2.161 | slow_cold | met (own) |
+| `switch_to_high_mismatch` | at most 2.5 ns | 1.718 | slow_cold sample 3 | met (own) |
+| `switch_to_low_mismatch` | at most 2.5 ns | 2.217 | slow_cold sample 8 | met (own) |
+| `dark_offset` | at most 20 mV | 0.004 | slow_hot | met (own) |
+| `dark_offset_mismatch` | at most 20 mV | 11.57 | slow_cold sample 7 | met (own) |
+| `ramp_bias`, `ramp_tia_out`, `ramp_tia_ref` | at most 5 % | 0.0001 | fast_hot | met (own) |
+| `ramp_first_edge` | at most 1 % of vdd | 0.0008 | fast_hot | met (own) |
+| `switch_agrees_ac` | at most 2 % | 5.763 | slow_cold (also 2.24 at slow_hot) | missed (own) |
 
 The verdict of that run is `SIGNOFF OPEN`: it is not signed off. Not built
 yet, and listed in [signoff/pending](signoff/pending): the Verilog-A model
 (rows `model_bandwidth`, `model_bursts`), the wake-up sequencing logic (rows
-`logic_*` and `flow_*`), the drawn and extracted `tia_core`, and the planted
-faults that go with those parts. Our own row `switch_agrees_ac` misses at
-slow_cold through the low-gain TIA's nonlinearity, and stands there too.
+`logic_*` and `flow_*`), the top cell `romtia`, and the planted faults that go
+with those parts. Our own row `switch_agrees_ac` misses at slow_cold through
+the low-gain TIA's nonlinearity at the bench's 30 uA, and stands there too.
+The crossed corners, the mismatch runs and what extraction changed are in the
+design notes.
 
 ![Transimpedance at typical](doc/plots/transimpedance.png)
 
 ![Weak, strong and weak bursts at typical](doc/plots/bursts.png)
 
-The plots are made by `make plots` (`romtia_measure/plots.py`) from the
-typical runs of `ac` and `burst_long`, on the schematics.
+![Layout of tia_core](doc/plots/tia_core_layout.png)
+
+The first two plots are made by `make plots` (`romtia_measure/plots.py`) from
+the typical runs of `ac` and `burst_long`, with `tia_core` extracted. The
+layout plot is made by `make layout-plot` (`layout/plot.py`) from the built
+GDS.
 
 ## Tools
 
@@ -82,18 +103,20 @@ The project needs these on the machine:
 | `signoff` | the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` |
 | ngspice 45 | every simulation, through `signoff` |
 | xschem | netlists of the leaf cells |
-| IHP SG13G2 kit in `$PDK_ROOT` | models, xschem symbols |
+| Magic | the layout of `tia_core`, from `layout/tia_core.tcl` with the kit's device generators |
+| KLayout (its Python module, in `$PYTHON_EXE`) | the EXTBlock step on the GDS and the layout plot |
+| IHP SG13G2 kit in `$PDK_ROOT` | models, xschem symbols, Magic device generators, KLayout DRC deck |
 | Python 3.11 or newer, pytest | measurement code and its tests (matplotlib for `make plots` only) |
 
 ## Use
 
 ```
-make          # netlists and patterns, then weak, strong and weak bursts at typical
+make          # netlists, patterns and the tia_core GDS, then weak, strong and weak bursts at typical
 make test     # measurement tests, then signoff run on each configuration in signoff/
 ```
 
 `make blocks CORNER=slow_cold` runs the block benches in `benches/blocks` at
-one corner of `signoff/romtia.limits.toml`, and `make plots` remakes the
+one corner of `signoff/romtia.limits.toml` or a crossing of `signoff/crossed.toml`, and `make plots` remakes the
 datasheet plots in `doc/plots` from typical runs of `ac` and `burst_long`.
 While working, `signoff sim signoff/romtia.toml BENCH --corner typical` runs
 one bench at one corner.
@@ -102,11 +125,12 @@ one bench at one corner.
 
 | path | contents |
 |---|---|
-| `cells/` | xschem leaf cells: `tia_core`, `prepare`, `monostable`, `diffpair`, `followers`, `bias` |
+| `cells/` | xschem leaf cells: `tia_core`, `supply_filter`, `prepare`, `monostable`, `diffpair`, `followers`, `bias` |
+| `layout/` | the Magic script that draws `tia_core`, the EXTBlock step and the layout plot |
 | `netlist/romtia_afe.spice` | the front end, joining the leaves, with estimated wire loads |
 | `benches/` | the sign-off benches (plain ngspice decks) and the parts they share: the bench fixture, the high-gain transfer and the burst run |
 | `benches/blocks/` | block benches used while sizing |
 | `romtia_measure/` | measurement code: burst patterns, slicer, settling, bench records |
-| `signoff/` | `romtia.toml`, the locked `romtia.limits.toml` (an unchanged copy) and `pending` |
-| `tests/` | tests of the measurement code; `tests/faults/` holds planted faults |
+| `signoff/` | `romtia.toml`, `tia_core.toml` (the drawn cell), `crossed.toml` (crossed corners), the locked `romtia.limits.toml` (an unchanged copy) and `pending` |
+| `tests/` | tests of the measurement code and the layout steps; `tests/faults/` holds planted faults |
 | `doc/` | datasheet, design notes, design review, failures, plots |
