@@ -34,45 +34,46 @@ at slow_cold). `tia_core` is drawn and every bench simulates its extraction
 wiring between blocks in `romtia_afe`. So each figure is "extracted" in the
 specification's sense for the rows it asks extracted (transimpedance,
 bandwidth, noise, supply rejection), with the rest of the front end on its
-schematic. `signoff run signoff/tia_core.toml` adds DRC, LVS and our own row
-on the cell alone (PASS), and `signoff run signoff/crossed.toml` holds the two
-crossed-corner rows with the least margin (PASS). "Own" rows are the project's
-checks of the review's faults.
+schematic; the column "from" says so for each row. `signoff run
+signoff/tia_core.toml` adds DRC, LVS and our own row on the cell alone (PASS),
+and `signoff run signoff/crossed.toml` holds the two crossed-corner rows with
+the least margin (PASS). "Own" rows are the project's checks of the review's
+faults.
 
-| row | limit | worst figure | where | status |
-|---|---|---|---|---|
-| `zt_high` | at least 3000 Ohm | 4331 | slow_hot | met (binding) |
-| `bw_high` | at least 600 MHz | 661.6 | slow_cold | met (binding) |
-| `zt_low` | at most 300 Ohm | 184.8 | slow_hot | met (binding) |
-| `stability_high` | at most 1 dB | 0.304 | slow_cold | met (binding) |
-| `stability_low` | at most 1 dB | 0.00014 | slow_cold | met (binding) |
-| `noise_high` | at most 250 nA | 188.2 | slow_hot | met (binding) |
-| `switch_to_high` | at most 3 ns | 1.688 | slow_cold | met (binding) |
-| `switch_to_low` | at most 3 ns | 2.161 | slow_cold | met (binding) |
-| `wake_high` | at most 30 ns | 16.32 | slow_cold | met (binding) |
-| `wake_low` | at most 30 ns | 17.91 | slow_cold | met (binding) |
-| `startup` | at most 20 ns | 15.92 | slow_cold | met (binding) |
-| `psrr` | at most 0.1 V/V | 0.0226 | fast_cold | met (binding) |
-| `psrr_mismatch` | at most 0.1 V/V | 0.0090 | typical sample 29 | met (binding) |
-| `power_high` | at most 12 mW | 3.60 | typical | met (binding) |
-| `power_low` | at most 12 mW | 4.45 | typical | met (binding) |
-| `function_typical` | at least 381 bits | 381 | typical | met (binding) |
-| `function_corners` | at least 254 bits | 254 | every corner | met (binding) |
-| `pd_current` | at most 20 uA | 9.13 | fast_hot | met (stretch) |
-| `droop` | at most 10 mV | 0.038 | fast_hot | met (stretch) |
-| `track_hold` | at most 2 mV | 0.013 | fast_hot | met (own) |
-| `prepare_settled` | at most 1 % of vdd | 0.104 | slow_hot | met (own) |
-| `psrr_margin` | at most 0.05 V/V | 0.0226 | fast_cold | met (own) |
-| `psrr_mismatch_fast_cold` | at most 0.1 V/V | 0.0303 | fast_cold sample 5 | met (own) |
-| `switch_budget_high` | at most 2.5 ns | 1.688 | slow_cold | met (own) |
-| `switch_budget_low` | at most 2.5 ns | 2.161 | slow_cold | met (own) |
-| `switch_to_high_mismatch` | at most 2.5 ns | 1.718 | slow_cold sample 3 | met (own) |
-| `switch_to_low_mismatch` | at most 2.5 ns | 2.217 | slow_cold sample 8 | met (own) |
-| `dark_offset` | at most 20 mV | 0.004 | slow_hot | met (own) |
-| `dark_offset_mismatch` | at most 20 mV | 11.57 | slow_cold sample 7 | met (own) |
-| `ramp_bias`, `ramp_tia_out`, `ramp_tia_ref` | at most 5 % | 0.0001 | fast_hot | met (own) |
-| `ramp_first_edge` | at most 1 % of vdd | 0.0008 | fast_hot | met (own) |
-| `switch_agrees_ac` | at most 2 % | 5.763 | slow_cold (also 2.24 at slow_hot) | missed (own) |
+| row | limit | worst figure | where | from | status |
+|---|---|---|---|---|---|
+| `zt_high` | at least 3000 Ohm | 4331 | slow_hot | extracted tia_core | met (binding) |
+| `bw_high` | at least 600 MHz | 661.6 | slow_cold | extracted tia_core | met (binding) |
+| `zt_low` | at most 300 Ohm | 184.8 | slow_hot | extracted tia_core | met (binding) |
+| `stability_high` | at most 1 dB | 0.304 | slow_cold | extracted tia_core | met (binding) |
+| `stability_low` | at most 1 dB | 0.00014 | slow_cold | extracted tia_core | met (binding) |
+| `noise_high` | at most 250 nA | 188.2 | slow_hot | extracted tia_core | met (binding) |
+| `switch_to_high` | at most 3 ns | 1.688 | slow_cold | extracted tia_core | met (binding) |
+| `switch_to_low` | at most 3 ns | 2.161 | slow_cold | extracted tia_core | met (binding) |
+| `wake_high` | at most 30 ns | 16.32 | slow_cold | extracted tia_core | met (binding) |
+| `wake_low` | at most 30 ns | 17.91 | slow_cold | extracted tia_core | met (binding) |
+| `startup` | at most 20 ns | 15.92 | slow_cold | extracted tia_core | met (binding) |
+| `psrr` | at most 0.1 V/V | 0.0226 | fast_cold | extracted tia_core | met (binding) |
+| `psrr_mismatch` | at most 0.1 V/V | 0.0090 | typical sample 29 | extracted tia_core | met (binding) |
+| `power_high` | at most 12 mW | 3.60 | typical | extracted tia_core | met (binding) |
+| `power_low` | at most 12 mW | 4.45 | typical | extracted tia_core | met (binding) |
+| `function_typical` | at least 381 bits | 381 | typical | extracted tia_core | met (binding) |
+| `function_corners` | at least 254 bits | 254 | every corner | extracted tia_core | met (binding) |
+| `pd_current` | at most 20 uA | 9.13 | fast_hot | extracted tia_core | met (stretch) |
+| `droop` | at most 10 mV | 0.038 | fast_hot | extracted tia_core | met (stretch) |
+| `track_hold` | at most 2 mV | 0.013 | fast_hot | extracted tia_core | met (own) |
+| `prepare_settled` | at most 1 % of vdd | 0.104 | slow_hot | extracted tia_core | met (own) |
+| `psrr_margin` | at most 0.05 V/V | 0.0226 | fast_cold | extracted tia_core | met (own) |
+| `psrr_mismatch_fast_cold` | at most 0.1 V/V | 0.0303 | fast_cold sample 5 | extracted tia_core | met (own) |
+| `switch_budget_high` | at most 2.5 ns | 1.688 | slow_cold | extracted tia_core | met (own) |
+| `switch_budget_low` | at most 2.5 ns | 2.161 | slow_cold | extracted tia_core | met (own) |
+| `switch_to_high_mismatch` | at most 2.5 ns | 1.718 | slow_cold sample 3 | extracted tia_core | met (own) |
+| `switch_to_low_mismatch` | at most 2.5 ns | 2.217 | slow_cold sample 8 | extracted tia_core | met (own) |
+| `dark_offset` | at most 20 mV | 0.004 | slow_hot | extracted tia_core | met (own) |
+| `dark_offset_mismatch` | at most 20 mV | 11.57 | slow_cold sample 7 | extracted tia_core | met (own) |
+| `ramp_bias`, `ramp_tia_out`, `ramp_tia_ref` | at most 5 % | 0.0001 | fast_hot | extracted tia_core | met (own) |
+| `ramp_first_edge` | at most 1 % of vdd | 0.0008 | fast_hot | extracted tia_core | met (own) |
+| `switch_agrees_ac` | at most 2 % | 5.763 | slow_cold (also 2.24 at slow_hot) | extracted tia_core | missed (own) |
 
 The verdict of that run is `SIGNOFF OPEN`: it is not signed off. Not built
 yet, and listed in [signoff/pending](signoff/pending): the Verilog-A model
