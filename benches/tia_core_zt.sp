@@ -8,15 +8,17 @@ vground vss 0 0
 xrtia vdd vtia vss rppd w=5e-6 l=1e-6 m=1 b=0
 xctia vtia vss cap_cmim w=50e-6 l=50e-6 m=24
 
-* controls: powered up, hold switch closed on a stiff prepared level of 0 V (high gain)
+* controls: powered up, hold switch closed on a prepared level of 0 V (high gain)
 vpd pd_source 0 0
 rpd pd_source pd 100
 vpulse pulse_source 0 {vdd}
 rpulse pulse_source pulse 100
 vpulse_b pulse_b_source 0 0
 rpulse_b pulse_b_source pulse_b 100
+* prep as the front end drives it: vgain's 200 Ohm, Rprep and the prepare MIM
 vprep prep_source 0 0
-rprep prep_source prep 1
+rsource prep_source prep_in 200
+xrprep prep_in prep vss rppd w=2e-6 l=3.6e-6 m=1 b=0
 xcprep prep vss cap_cmim w=115.5e-6 l=115.5e-6 m=1
 
 * photodiode with its pad, and the differential pair's gates on each output

@@ -28,7 +28,8 @@ The output is referenced to the dark level. The replica sees no light, so
 with no light ``outp - outn`` is close to zero and a burst moves it one way
 only (positive for light). The slicer takes its threshold from the burst's
 preamble. Mismatch leaves a dark offset of up to 20 mV at the output (11.6 mV
-worst of 10 samples at slow_cold, 12.7 mV of 10 at fast_cold), which the
+worst of 10 samples at slow_cold in ``signoff run``, 12.7 mV of 10 at
+fast_cold in a scratch run of ``offset``), which the
 slicer's input must accept.
 
 Pins
