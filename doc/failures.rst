@@ -155,7 +155,7 @@ Pulse width spread
    RC (0.53 to 0.97 ns).
 
 Late end of the pulse
-   With the ``track`` PMOS next to ``hold_b``, the node between the two PMOS
+   With the ``track`` PMOS next to ``gate_b``, the node between the two PMOS
    was left discharged and delayed the end of the pulse. Fix: ``track`` PMOS
    moved to the vdd side.
 
