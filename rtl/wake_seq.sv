@@ -1,0 +1,64 @@
+// Wake-up sequencing of the romtia front end, in the MAC's 125 MHz clock domain.
+// start_req reaches start through one kit AND gate, so a burst start costs no clock
+// latency. Its enable and pd are registers on the falling clock edge, half a cycle
+// away from the MAC's rising-edge launches, so no pulse is cut and no gain moves
+// while the front end is down or waking. ready follows four cycles after pd falls.
+`timescale 1ns / 1ps
+
+module wake_seq (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic pd_req,
+    input  logic start_req,
+    output logic pd,
+    output logic start,
+    output logic ready
+);
+
+    localparam int WAKE_CYCLES = 4;
+
+    logic       start_enable;
+    logic [2:0] wake_count;
+
+    // power-down and start enable
+    // The enable lifts only on a low sample of start_req taken once pd is already
+    // low, so a start_req that is high at wake-up, or rose while powered down,
+    // gives no start edge.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            pd           <= 1'b1;
+            start_enable <= 1'b0;
+        end else begin
+            pd <= pd_req;
+            if (pd_req)
+                start_enable <= 1'b0;
+            else if (!pd && !start_req)
+                start_enable <= 1'b1;
+        end
+    end
+
+    // wake-up count
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            wake_count <= '0;
+            ready      <= 1'b0;
+        end else if (pd_req || pd) begin
+            wake_count <= '0;
+            ready      <= 1'b0;
+        end else if (wake_count != WAKE_CYCLES - 1) begin
+            wake_count <= wake_count + 1'b1;
+        end else begin
+            ready <= 1'b1;
+        end
+    end
+
+    // start gate
+    // Sized kit cell, kept by the flow with unbuffered ports. start_req drives
+    // the A input, nearest the output.
+    sg13g2_and2_2 start_gate (
+        .X(start),
+        .A(start_req),
+        .B(start_enable)
+    );
+
+endmodule
