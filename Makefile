@@ -86,3 +86,14 @@ build/gds/tia_core.gds: layout/tia_core.tcl layout/extblock.py
 layout-plot: build/gds/tia_core.gds
 	@mkdir -p doc/plots
 	$(PYTHON_EXE) layout/plot.py $< doc/plots/tia_core_layout.png
+
+# wake_seq through the stock OpenROAD flow, then the SPICE of its routed netlist
+# and the romtia top cell. It takes minutes, so it is not part of build, and
+# netlist/romtia.spice is committed.
+FLOW_NETLIST := build/flow/results/ihp-sg13g2/wake_seq/base/6_final.v
+
+.PHONY: logic-netlist
+
+logic-netlist:
+	flow/run.sh
+	$(PYTHON) -m romtia_measure.gates $(FLOW_NETLIST) netlist/romtia.spice

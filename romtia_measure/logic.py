@@ -1,5 +1,6 @@
 """Logic bench: wake_seq in Icarus under ngspice, around the front end's model."""
 
+import bisect
 import os
 import shutil
 import subprocess
@@ -101,16 +102,16 @@ class Record:
     def value_at(self, name, time):
         if not self.times[0] <= time <= self.times[-1]:
             raise MeasureError(f"{time:g} ns is outside the record")
-        for k in range(1, len(self.times)):
-            if self.times[k] >= time:
-                span = self.times[k] - self.times[k - 1]
-                weight = (time - self.times[k - 1]) / span if span > 0 else 1.0
-                values = self.levels[name]
-                return values[k - 1] + weight * (values[k] - values[k - 1])
-        return self.levels[name][-1]
+        k = max(1, bisect.bisect_left(self.times, time))
+        span = self.times[k] - self.times[k - 1]
+        weight = (time - self.times[k - 1]) / span if span > 0 else 1.0
+        values = self.levels[name]
+        return values[k - 1] + weight * (values[k] - values[k - 1])
 
     def peak_between(self, name, start, stop):
-        inside = [value for time, value in zip(self.times, self.levels[name]) if start <= time <= stop]
+        first = bisect.bisect_left(self.times, start)
+        last = bisect.bisect_right(self.times, stop)
+        inside = self.levels[name][first:last]
         inside += [self.value_at(name, start), self.value_at(name, stop)]
         return max(inside)
 
@@ -282,7 +283,10 @@ def build_cases():
     # blocked after the enable falls
     stimulus.set("start_req", 1, launch(25))
     stimulus.set("start_req", 0, launch(26))
-    cases.append(Case("blocked_in_power_down", [NoPulse(fall(22) + 0.5, launch(30) - 0.2)]))
+    cases.append(Case("blocked_in_power_down", [
+        Level("pd", True, fall(22) + 0.5, launch(30)),
+        NoPulse(fall(22) + 0.5, launch(30) - 0.2),
+    ]))
 
     # start_req rises before pd falls: no start until a low sample after pd fell
     stimulus.set("pd_req", 0, launch(30))
@@ -427,7 +431,8 @@ rstart_req start_req_source start_req 100
 
 * wake_seq in Icarus
 * The bridges' default delay is 1 ns, so every bridge and the cosimulation
-* are given 1 ps.
+* are given 1 ps. The input bridge has one threshold, because a clock passing
+* through x on its way from 1 to 0 gives Verilog two falling edges.
 aadc [clk rst_n pd_req start_req] [d_clk d_rst_n d_pd_req d_start_req] to_logic
 adut [d_clk d_rst_n d_pd_req d_start_req] [d_pd d_start d_ready] wake_seq
 adac [d_pd d_start d_ready] [pd_drive start_drive ready] to_analog
