@@ -1,8 +1,8 @@
 // Wake-up sequencing of the romtia front end, in the MAC's 125 MHz clock domain.
 // start_req reaches start through one kit AND gate, so a burst start costs no clock
-// latency. Its enable and pd are registers on the falling clock edge, half a cycle
-// away from the MAC's rising-edge launches, so no pulse is cut and no gain moves
-// while the front end is down or waking. ready follows four cycles after pd falls.
+// latency. The gate's enable and pd are registers on the falling clock edge, so a start
+// launched with pd_req completes its pulse first, and a request held or made during
+// power-down moves no gain. ready rises four cycles after pd falls.
 `timescale 1ns / 1ps
 
 module wake_seq (
