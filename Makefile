@@ -12,11 +12,11 @@ PATTERNS := build/patterns/burst.spice build/patterns/burst_long.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 
-.PHONY: all build netlists patterns bursts test pytest signoff blocks plots clean
+.PHONY: all build netlists patterns model bursts test pytest signoff blocks plots clean
 
 all: bursts
 
-build: netlists patterns gds
+build: netlists patterns gds model
 
 netlists: $(NETLISTS)
 
@@ -29,6 +29,12 @@ build/netlist/%.spice: cells/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(abspath $(@D)) -N $(@F) $< > build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+model: build/model/romtia_afe.osdi
+
+build/model/romtia_afe.osdi: model/romtia_afe.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 $(PATTERNS): romtia_measure/patterns.py
 	$(PYTHON) -m romtia_measure.patterns build/patterns

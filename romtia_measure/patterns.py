@@ -68,14 +68,20 @@ def schedule(kinds, seeds):
     return bursts
 
 
-def _pwl(points, supply_share=False):
-    """PWL text; with supply_share each value is a share of {vdd}."""
+def _pwl(points, supply_share=False, per_line=None):
+    """PWL text; with supply_share each value is a share of {vdd}.
+
+    per_line breaks a long source into continuation lines of that many points.
+    """
     def value(v):
         if supply_share and v != 0:
             return f"{{vdd*{v:g}}}"
         return f"{v:.6g}"
-    text = " ".join(f"{t:.4e} {value(v)}" for t, v in points)
-    return f"pwl({text})"
+    pairs = [f"{t:.7e} {value(v)}" for t, v in points]
+    if per_line is None:
+        return f"pwl({' '.join(pairs)})"
+    lines = [" ".join(pairs[k:k + per_line]) for k in range(0, len(pairs), per_line)]
+    return "pwl(" + "\n+ ".join(lines) + ")"
 
 
 def photocurrent_points(bursts):
@@ -115,21 +121,37 @@ def vgain_points(bursts):
     return points
 
 
+def held_gain_points(bursts):
+    """The held gain itself, stepped at each start edge, for the model."""
+    points = [(0.0, initial_hold_share(bursts))]
+    level = points[0][1]
+    for burst in bursts:
+        new = GAIN_SHARE[burst.kind]
+        points += [(burst.start, level), (burst.start + DIGITAL_EDGE, new)]
+        level = new
+    return points
+
+
 def initial_hold_share(bursts):
     """The hold node starts at the other gain, so the first edge switches it."""
     return 1.0 - GAIN_SHARE[bursts[0].kind]
 
 
-def stimulus(bursts, name):
-    """ngspice sources for a burst sequence; gain and start scale with {vdd}."""
+def stimulus(bursts, name, held=False):
+    """ngspice sources for a burst sequence; gain and start scale with {vdd}.
+
+    With held, vgain carries the held gain as the model takes it.
+    """
+    per_line = 8 if len(bursts) > 3 else None
+    gain = held_gain_points(bursts) if held else vgain_points(bursts)
     lines = [
         f"* {name}: written by python3 -m romtia_measure.patterns, do not edit",
         f".param hold_start_share={initial_hold_share(bursts):g}",
         f".param stop_time={bursts[-1].end + 4e-9:.4e}",
         ".csparam stop_time={stop_time}",
-        f"ipd 0 iin {_pwl(photocurrent_points(bursts))}",
-        f"vstart_source start_source 0 {_pwl(start_points(bursts), supply_share=True)}",
-        f"vgain_source vgain_source 0 {_pwl(vgain_points(bursts), supply_share=True)}",
+        f"ipd 0 iin {_pwl(photocurrent_points(bursts), per_line=per_line)}",
+        f"vstart_source start_source 0 {_pwl(start_points(bursts), True, per_line)}",
+        f"vgain_source vgain_source 0 {_pwl(gain, True, per_line)}",
     ]
     return "\n".join(lines) + "\n"
 
@@ -138,6 +160,15 @@ SEQUENCES = {
     "burst": (["weak", "strong"], [0x7F, 0x35]),
     "burst_long": (["weak", "strong", "weak"], [0x7F, 0x35, 0x4B]),
 }
+
+
+# the model's run: 100 bursts, strong first, seeds stepped through the PRBS7 states
+MODEL_BURSTS = 100
+SEQUENCES["model"] = (
+    ["strong" if k % 2 == 0 else "weak" for k in range(MODEL_BURSTS)],
+    [(17 * k) % 127 + 1 for k in range(MODEL_BURSTS)],
+)
+SEQUENCES["single"] = (["weak"], [0x2A])
 
 
 def sequence(name):

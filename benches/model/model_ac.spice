@@ -1,0 +1,15 @@
+* model at high gain, small signal, after the model's subcircuit
+vsupply vdd 0 {vdd}
+ipd 0 iin dc 0 ac 1
+xdut iin outp outn gain 0 0 0 vdd afe_bench
+vgain gain 0 0
+
+.control
+set num_threads=1
+save outp outn
+ac dec 40 1meg 20g
+let zt = mag(v(outp) - v(outn))
+set wr_singlescale
+set wr_vecnames
+wrdata model_ac.txt zt
+.endc

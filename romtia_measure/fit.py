@@ -1,0 +1,210 @@
+"""Parameters of the Verilog-A model, fitted to the transistor records."""
+
+import math
+import re
+from pathlib import Path
+
+from .settle import settling_time
+from .waveform import MeasureError, crossing, mean_between, read_table
+
+SETTLE_TOLERANCE = 0.05
+
+# response kept for the two-pole fit, as a share of the mid-band value
+FIT_FLOOR = 0.5
+
+
+def _solve3(matrix, vector):
+    """Gaussian elimination with partial pivoting for a 3 x 3 system."""
+    rows = [list(row) + [value] for row, value in zip(matrix, vector)]
+    for column in range(3):
+        pivot = max(range(column, 3), key=lambda r: abs(rows[r][column]))
+        if rows[pivot][column] == 0:
+            raise MeasureError("two-pole fit is singular")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for r in range(column + 1, 3):
+            factor = rows[r][column] / rows[column][column]
+            rows[r] = [a - factor * b for a, b in zip(rows[r], rows[column])]
+    solution = [0.0] * 3
+    for r in (2, 1, 0):
+        known = sum(rows[r][c] * solution[c] for c in range(r + 1, 3))
+        solution[r] = (rows[r][3] - known) / rows[r][r]
+    return solution
+
+
+def two_pole(frequencies, real, imaginary):
+    """Mid-band transimpedance, natural frequency and Q of a two-pole response.
+
+    1/|H|^2 of a two-pole low-pass is a polynomial in f^2, so a least-squares
+    fit in relative error is linear. Only the part of the response above
+    FIT_FLOOR of its low-frequency value is used, where the two dominant poles
+    set its shape. The sign of the transimpedance is that of the real part at
+    the lowest frequency.
+    """
+    if not len(frequencies) == len(real) == len(imaginary):
+        raise MeasureError("response columns differ in length")
+    if len(frequencies) < 5:
+        raise MeasureError("fewer than five points in the response")
+    magnitudes = [math.hypot(a, b) for a, b in zip(real, imaginary)]
+    if magnitudes[0] <= 0 or frequencies[0] <= 0:
+        raise MeasureError("response is zero or starts at 0 Hz")
+
+    points = []
+    for f, m in zip(frequencies, magnitudes):
+        if m < FIT_FLOOR * magnitudes[0]:
+            break
+        points.append((f, m))
+    if len(points) < 5:
+        raise MeasureError("fewer than five points above the fit floor")
+
+    # scale frequency to keep the normal equations well conditioned
+    scale = points[-1][0]
+    normal = [[0.0] * 3 for _ in range(3)]
+    right = [0.0] * 3
+    for f, m in points:
+        x = (f / scale) ** 2
+        basis = [1.0, x, x * x]
+        # rows divided by the target itself give a relative error
+        target = 1 / m ** 2
+        weighted = [b / target for b in basis]
+        for i in range(3):
+            right[i] += weighted[i]
+            for j in range(3):
+                normal[i][j] += weighted[i] * weighted[j]
+    c0, c1, c2 = _solve3(normal, right)
+    if c0 <= 0 or c2 <= 0:
+        raise MeasureError("response is not a two-pole low-pass")
+
+    zt = 1 / math.sqrt(c0)
+    fn = scale * (c0 / c2) ** 0.25
+    damping = c1 / c0 * (fn / scale) ** 2 + 2
+    if damping <= 0:
+        raise MeasureError("response has no real Q")
+    q = 1 / math.sqrt(damping)
+    sign = 1 if real[0] >= 0 else -1
+    return {"zt": sign * zt, "fn": fn, "q": q}
+
+
+def bandwidth(frequencies, magnitudes):
+    """-3 dB frequency against the first point, by log interpolation."""
+    if len(frequencies) < 2 or magnitudes[0] <= 0:
+        raise MeasureError("response too short or zero")
+    edge = magnitudes[0] / math.sqrt(2)
+    for k in range(1, len(frequencies)):
+        if magnitudes[k] < edge:
+            f0, f1 = frequencies[k - 1], frequencies[k]
+            m0, m1 = magnitudes[k - 1], magnitudes[k]
+            fraction = (m0 - edge) / (m0 - m1)
+            return f0 * (f1 / f0) ** fraction
+    raise MeasureError("response never falls 3 dB")
+
+
+def settling(times, values, edge, stop):
+    """First-order time constant that settles within 5% as the record does.
+
+    The start is the mean over the 2 ns before the edge and the final value the
+    mean over the last 2 ns before stop. A delay, overshoot or ringing of the
+    record is lumped into one exponential from the edge that enters the same
+    band at the same time, so the model keeps the settling times of the
+    specification's rows. Returns (tau, settle time).
+    """
+    if not (times[0] <= edge - 2e-9 and edge < stop - 2e-9 and stop <= times[-1]):
+        raise MeasureError("settling window outside the record")
+    start = mean_between(times, values, edge - 2e-9, edge)
+    final = mean_between(times, values, stop - 2e-9, stop)
+    ratio = abs(start - final) / (SETTLE_TOLERANCE * abs(final)) if final else 0
+    if ratio <= 1:
+        raise MeasureError("the step is inside the settling band")
+    time, settled = settling_time(times, values, edge, final, SETTLE_TOLERANCE, stop - 2e-9)
+    if not settled:
+        raise MeasureError("the record does not settle")
+    if time <= 0:
+        raise MeasureError("the record settles before the edge")
+    return time / math.log(ratio), time
+
+
+_VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def read_values(path, names):
+    """Values printed as 'name = number' in an ngspice log; each must be there once."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = _VALUE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"{path}: {name} = {text} is not a number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}: {name} is not finite")
+        if name in found:
+            raise MeasureError(f"{path}: {name} is printed twice")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path}: {missing} not printed")
+    return found
+
+
+def gains(responses):
+    """Two fitted responses as (high, low), whichever order they come in."""
+    if len(responses) != 2:
+        raise MeasureError("expected the responses of two gains")
+    first, second = responses
+    if abs(first["zt"]) == abs(second["zt"]):
+        raise MeasureError("both gains have the same transimpedance")
+    return (first, second) if abs(first["zt"]) > abs(second["zt"]) else (second, first)
+
+
+def fit(folder):
+    """Model parameters from the records of the characterisation decks in folder."""
+    folder = Path(folder)
+
+    # small signal at both gains
+    columns = ["high_re", "high_im", "low_re", "low_im"]
+    table = read_table(folder / "char_ac.txt", columns)
+    responses = [two_pole(table["time"], table[f"{gain}_re"], table[f"{gain}_im"])
+                 for gain in ("high", "low")]
+    high, low = gains(responses)
+    magnitudes = [math.hypot(a, b) for a, b in zip(table["high_re"], table["high_im"])]
+    bw_high = bandwidth(table["time"], magnitudes)
+
+    levels = read_values(folder / "char_ac.log", [
+        "vcm_high", "offset_high_mv", "offset_low_mv", "iin_high"])
+
+    # gain switch each way
+    switch = read_table(folder / "char_switch.txt", ["vdd", "start", "zt_high", "zt_low"])
+    times = switch["time"]
+    edge = crossing(times, switch["start"], switch["vdd"][0] / 2, rising=True)
+    tau_to_high, settle_to_high = settling(times, switch["zt_high"], edge, times[-1])
+    tau_to_low, settle_to_low = settling(times, switch["zt_low"], edge, times[-1])
+
+    # wake-up and the output level in power-down
+    wake = read_table(folder / "char_wake.txt", ["vdd", "pd", "zt", "common"])
+    times = wake["time"]
+    down = crossing(times, wake["pd"], wake["vdd"][0] / 2, rising=True)
+    up = crossing(times, wake["pd"], wake["vdd"][0] / 2, rising=False, after=down)
+    if up - down < 4e-9:
+        raise MeasureError("power-down window too short")
+    tau_wake, settle_wake = settling(times, wake["zt"], up, times[-1])
+    vout_pd = mean_between(times, wake["common"], up - 3e-9, up - 1e-9)
+
+    return {
+        "zt_high": high["zt"], "fn_high": high["fn"], "q_high": high["q"],
+        "zt_low": low["zt"], "fn_low": low["fn"], "q_low": low["q"],
+        "tau_to_high": tau_to_high, "tau_to_low": tau_to_low, "tau_wake": tau_wake,
+        "vcm": levels["vcm_high"],
+        "offset_high": levels["offset_high_mv"] * 1e-3,
+        "offset_low": levels["offset_low_mv"] * 1e-3,
+        "vout_pd": vout_pd,
+        "vin": levels["iin_high"],
+    }, {
+        "bw_high_hz": bw_high,
+        "settle_to_high_s": settle_to_high, "settle_to_low_s": settle_to_low,
+        "settle_wake_s": settle_wake,
+    }

@@ -1,0 +1,172 @@
+"""Model bench: characterise the transistors, fit the Verilog-A model, run it on long burst sequences."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from . import fit, patterns, slicer
+from .waveform import MeasureError, read_table
+
+ROOT = Path(__file__).resolve().parents[1]
+BODIES = ROOT / "benches" / "model"
+OSDI = ROOT / "build" / "model" / "romtia_afe.osdi"
+KIT_OSDI = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
+
+MODEL_NAME = "romtia_afe_model"
+
+
+class SimulationError(Exception):
+    """An ngspice run that failed."""
+
+
+def spiceinit(folder):
+    """ngspice start-up file of the run folder, with the kit's devices and the model."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {kit / 'osdi' / name}.osdi" for name in KIT_OSDI]
+    if not OSDI.is_file():
+        raise SimulationError(f"{OSDI}: not built (make build)")
+    lines.append(f"osdi {OSDI}")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def transistor_deck(title, body, extra=()):
+    """A deck of the cells as signoff gives them, the front end and its fixture."""
+    lines = [f"* {title}",
+             f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}",
+             f".include {ROOT / 'netlist' / 'romtia_afe.spice'}",
+             f".include {ROOT / 'benches' / 'fixture.spice'}"]
+    lines += [f".include {path}" for path in extra]
+    lines += [f".include {body}", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def model_card(parameters):
+    text = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
+    return f".model {MODEL_NAME} romtia_afe_va {text}"
+
+
+def model_deck(title, body, parameters, extra=()):
+    """A deck of the model alone, at the corner's supply."""
+    lines = [f"* {title}",
+             f".param vdd={os.environ['SIGNOFF_VDD']}",
+             f".temp {os.environ['SIGNOFF_TEMP']}",
+             f".include {ROOT / 'model' / 'romtia_afe.spice'}",
+             model_card(parameters),
+             f".include {ROOT / 'benches' / 'fixture.spice'}"]
+    lines += [f".include {path}" for path in extra]
+    lines += [f".include {body}", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, name, deck):
+    """Run one deck in folder; returns the CPU seconds of the ngspice child."""
+    (folder / f"{name}.sp").write_text(deck)
+    before = os.times()
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                              stdout=log, stderr=subprocess.STDOUT)
+    after = os.times()
+    cpu = (after.children_user - before.children_user
+           + after.children_system - before.children_system)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {done.returncode}")
+    for line in text.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "simulation(s) aborted" in lowered \
+                or "timestep too small" in lowered:
+            raise SimulationError(f"{name}: {line.strip()}")
+    return cpu
+
+
+def write_pattern(folder, name, held):
+    path = folder / f"{name}.spice"
+    path.write_text(patterns.stimulus(patterns.sequence(name), name, held=held))
+    return path
+
+
+def decide(record, name):
+    """Payload bits decided right over a sequence, and the smallest preamble eye."""
+    table = read_table(record, ["diff"])
+    results = [slicer.decide(table["time"], table["diff"], burst)
+               for burst in patterns.sequence(name)]
+    return sum(right for right, _ in results), min(opening for _, opening in results), results
+
+
+def characterise(folder):
+    """Transistor records of the corner, and the CPU seconds per ns of one burst."""
+    for name, title in (("char_ac", "transfer, then ac at both gains"),
+                        ("char_switch", "gain switch each way"),
+                        ("char_wake", "wake-up from a short power-down")):
+        simulate(folder, name, transistor_deck(f"romtia_afe {title}", BODIES / f"{name}.spice"))
+
+    pattern = write_pattern(folder, "single", held=False)
+    cpu = simulate(folder, "char_burst", transistor_deck(
+        "romtia_afe one weak burst", ROOT / "benches" / "bursts.spice", [pattern]))
+    span = patterns.sequence("single")[-1].end + 4e-9
+    bits, eye, _ = decide(folder / "bursts.txt", "single")
+    return cpu / (span * 1e9), bits, eye
+
+
+def run_model(folder, parameters):
+    """The fitted model's bandwidth, its bits over the long sequence and its CPU seconds per ns."""
+    simulate(folder, "model_ac", model_deck("romtia_afe model, ac at high gain",
+                                            BODIES / "model_ac.spice", parameters))
+    table = read_table(folder / "model_ac.txt", ["zt"])
+    bandwidth = fit.bandwidth(table["time"], table["zt"])
+
+    pattern = write_pattern(folder, "model", held=True)
+    cpu = simulate(folder, "model_bursts", model_deck(
+        "romtia_afe model, 100 bursts", BODIES / "model_bursts.spice", parameters, [pattern]))
+    span = patterns.sequence("model")[-1].end + 4e-9
+    bits, eye, _ = decide(folder / "model_bursts.txt", "model")
+    return bandwidth, bits, eye, cpu / (span * 1e9)
+
+
+UNITS = {"zt_high": ("ohm", 1), "zt_low": ("ohm", 1), "fn_high": ("mhz", 1e-6),
+         "fn_low": ("mhz", 1e-6), "q_high": ("", 1), "q_low": ("", 1),
+         "tau_to_high": ("ns", 1e9), "tau_to_low": ("ns", 1e9), "tau_wake": ("ns", 1e9),
+         "vcm": ("v", 1), "offset_high": ("mv", 1e3), "offset_low": ("mv", 1e3),
+         "vout_pd": ("v", 1), "vin": ("v", 1)}
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def main(argv=None):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or "SIGNOFF_HEADER" not in os.environ or "SIGNOFF_NETLIST" not in os.environ:
+        print("run by signoff: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set",
+              file=sys.stderr)
+        return 2
+    folder = Path(folder)
+    try:
+        spiceinit(folder)
+        transistor_cpu, transistor_bits, transistor_eye = characterise(folder)
+        parameters, extra = fit.fit(folder)
+        for name, value in parameters.items():
+            unit, scale = UNITS[name]
+            show(f"fit_{name}_{unit}".rstrip("_"), value * scale)
+
+        bandwidth, bits, eye, model_cpu = run_model(folder, parameters)
+    except (MeasureError, SimulationError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    show("transistor_burst_bits_ok", transistor_bits)
+    show("transistor_burst_eye_mv", transistor_eye * 1e3)
+    show("transistor_bw_high_mhz", extra["bw_high_hz"] * 1e-6)
+    show("model_bw_high_mhz", bandwidth * 1e-6)
+    show("eye_min_mv", eye * 1e3)
+    show("bits_ok", bits)
+    show("bw_error_pct", abs(bandwidth / extra["bw_high_hz"] - 1) * 100)
+    show("cpu_ratio", model_cpu / transistor_cpu)
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
