@@ -5,9 +5,11 @@ import re
 from pathlib import Path
 
 from .settle import settling_time
-from .waveform import MeasureError, crossing, mean_between, read_table
+from .waveform import MeasureError, crossing, interpolate, mean_between, read_table
 
 SETTLE_TOLERANCE = 0.05
+# largest change over the final 2 ns of a record taken as settled
+SETTLE_DRIFT = 0.01
 
 # response kept for the two-pole fit, as a share of the mid-band value
 FIT_FLOOR = 0.5
@@ -111,6 +113,9 @@ def settling(times, values, edge, stop):
         raise MeasureError("settling window outside the record")
     start = mean_between(times, values, edge - 2e-9, edge)
     final = mean_between(times, values, stop - 2e-9, stop)
+    drift = interpolate(times, values, stop) - interpolate(times, values, stop - 2e-9)
+    if abs(drift) > SETTLE_DRIFT * abs(final):
+        raise MeasureError("the record still moves at its end")
     ratio = abs(start - final) / (SETTLE_TOLERANCE * abs(final)) if final else 0
     if ratio <= 1:
         raise MeasureError("the step is inside the settling band")
