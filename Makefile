@@ -12,7 +12,7 @@ PATTERNS := build/patterns/burst.spice build/patterns/burst_long.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 
-.PHONY: all build netlists patterns model bursts test pytest signoff blocks plots clean
+.PHONY: all build netlists patterns model model-check bursts test pytest signoff blocks plots clean
 
 all: bursts
 
@@ -63,6 +63,11 @@ blocks: netlists
 	  echo "== $$deck"; \
 	  (cd benches/blocks && ngspice -b $$(basename $$deck)) || exit 1; \
 	done
+
+# the model's 100 bursts on the transistors too, about 25 CPU-minutes: make model-check CORNER=typical
+model-check: build
+	signoff sim signoff/romtia.toml model --corner $(CORNER) --out build/model_check
+	$(PYTHON) -m romtia_measure.model_check build/model_check/spec/model/$(CORNER)
 
 # datasheet plots, from the typical runs of ac and burst_long (needs matplotlib)
 plots: build

@@ -31,11 +31,11 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def transistor_deck(title, body, extra=()):
+def transistor_deck(title, body, extra=(), header=None, netlist=None):
     """A deck of the cells as signoff gives them, the front end and its fixture."""
     lines = [f"* {title}",
-             f".include {os.environ['SIGNOFF_HEADER']}",
-             f".include {os.environ['SIGNOFF_NETLIST']}",
+             f".include {header or os.environ['SIGNOFF_HEADER']}",
+             f".include {netlist or os.environ['SIGNOFF_NETLIST']}",
              f".include {ROOT / 'netlist' / 'romtia_afe.spice'}",
              f".include {ROOT / 'benches' / 'fixture.spice'}"]
     lines += [f".include {path}" for path in extra]

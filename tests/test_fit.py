@@ -222,3 +222,64 @@ def test_held_gain_steps_at_each_start_edge():
     assert points[4] == (pytest.approx(bursts[1].start + 100e-12), 0.0)
     text = patterns.stimulus(bursts, "model", held=True)
     assert "\n+ " in text
+
+
+# model bench and its check against the transistors
+
+def bits_record(path, bursts, swing=0.04, latency=0.3e-9, flips=()):
+    """Differential output that follows the bits, with one flipped bit per entry of flips."""
+    levels = []
+    for number, burst in enumerate(bursts):
+        for index, bit in enumerate(burst.bits):
+            if (number, index) in flips:
+                bit = 1 - bit
+            levels.append((burst.bit_start(index) + latency, swing if bit else -swing))
+    times = grid(bursts[-1].end + 4e-9, 20e-12)
+    lines = ["time diff"]
+    position, value = 0, -swing
+    for t in times:
+        while position < len(levels) and levels[position][0] <= t:
+            value = levels[position][1]
+            position += 1
+        lines.append(f"{t:.9e} {value:.9e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_check_counts_differing_decisions(tmp_path):
+    from romtia_measure import model_check
+    bursts = patterns.sequence("burst")
+    bits_record(tmp_path / "model.txt", bursts, swing=0.02)
+    bits_record(tmp_path / "transistors.txt", bursts, flips={(1, 40), (1, 90)})
+    figures = model_check.compare(tmp_path / "model.txt", tmp_path / "transistors.txt", "burst")
+    assert figures["model_bits_ok"] == 254
+    assert figures["transistor_bits_ok"] == 252
+    assert figures["decisions_differ"] == 2
+    assert figures["eye_ratio_weak_min"] == pytest.approx(0.5, rel=0.01)
+    assert figures["model_eye_weak_min_mv"] == pytest.approx(40, rel=0.01)
+    assert figures["transistor_eye_strong_min_mv"] <= 0
+
+
+def test_check_refuses_missing_record(tmp_path):
+    from romtia_measure import model_check
+    bits_record(tmp_path / "model.txt", patterns.sequence("burst"))
+    with pytest.raises(MeasureError):
+        model_check.compare(tmp_path / "model.txt", tmp_path / "none.txt", "burst")
+
+
+def test_model_card_names_every_parameter():
+    from romtia_measure import model_bench
+    card = model_bench.model_card({"zt_high": 4841.1, "tau_wake": 4.3e-9})
+    assert card == ".model romtia_afe_model romtia_afe_va zt_high=4841.1 tau_wake=4.3e-09"
+
+
+def test_failed_simulation_raises(tmp_path):
+    from romtia_measure import model_bench
+    deck = "* broken deck\nr1 a 0 1k\nvx a 0 dc 1\n.control\nset num_threads=1\nop\nlet b = v(nonode)\n.endc\n.end\n"
+    with pytest.raises(model_bench.SimulationError):
+        model_bench.simulate(tmp_path, "broken", deck)
+
+
+def test_bench_needs_signoff_environment(monkeypatch):
+    from romtia_measure import model_bench
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert model_bench.main([]) == 2
