@@ -9,22 +9,23 @@ module romtia_afe_va(iin, outp, outn, vgain, start, track, pd, vdd, vss);
     // start and track are ports only: the bench moves vgain at the start edge
     electrical gain, wake, high_out, high_rate, low_out, low_rate;
 
-    // Defaults: fitted at typical by the model bench
-    // (signoff sim signoff/romtia.toml model --corner typical)
-    parameter real zt_high = 4842 from (0:inf);
-    parameter real fn_high = 1.0e9 from (0:inf);
-    parameter real q_high = 0.7 from (0:inf);
-    parameter real zt_low = 123 from (0:inf);
-    parameter real fn_low = 3.0e9 from (0:inf);
-    parameter real q_low = 0.5 from (0:inf);
-    parameter real tau_to_high = 0.5e-9 from (0:inf);
-    parameter real tau_to_low = 0.5e-9 from (0:inf);
-    parameter real tau_wake = 5e-9 from (0:inf);
-    parameter real vcm = 0.45;
+    // Defaults are the typical fit of the model bench, tia_core extracted
+    // (signoff sim signoff/romtia.toml model --corner typical). The dark
+    // offsets fitted there are below 1 nV and are typed in as zero.
+    parameter real zt_high = 4841.1 from (0:inf);
+    parameter real fn_high = 819.67e6 from (0:inf);
+    parameter real q_high = 0.71979 from (0:inf);
+    parameter real zt_low = 122.96 from (0:inf);
+    parameter real fn_low = 1900.6e6 from (0:inf);
+    parameter real q_low = 0.54132 from (0:inf);
+    parameter real tau_to_high = 0.38266e-9 from (0:inf);
+    parameter real tau_to_low = 0.20052e-9 from (0:inf);
+    parameter real tau_wake = 4.3028e-9 from (0:inf);
+    parameter real vcm = 0.37961;
     parameter real offset_high = 0;
     parameter real offset_low = 0;
-    parameter real vout_pd = 0;
-    parameter real vin = 0.5;
+    parameter real vout_pd = 0.78785;
+    parameter real vin = 0.49467;
     parameter real rin = 20 from (0:inf);
     parameter real rout = 20 from (0:inf);
     parameter real gain_share = 0.5 from (0:1);
