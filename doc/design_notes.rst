@@ -359,6 +359,66 @@ pair outputs        8 each
 ``nbias``           20
 ==================  ============  ==========================================
 
+Behavioural model
+-----------------
+
+``model/romtia_afe.va`` is a Verilog-A module, ``romtia_afe_va``, compiled by
+OpenVAF into ``build/model/romtia_afe.osdi``. It has the ports of
+``romtia_afe`` in the same order, so ``model/romtia_afe.spice`` drops it into a
+deck in place of the front end. It is continuous in time, because OpenVAF
+compiles ``cross``, ``timer``, ``transition`` and ``absdelay`` and then gets
+them wrong.
+
+The photodiode current is read across a 20 Ohm input resistance from the TIA's
+dark input level, and it feeds two second-order low-passes, one for each gain,
+each with its mid-band transimpedance, natural frequency and Q. The held gain is
+a state node that settles through an RC towards a smooth step of ``vgain`` at
+half the supply (the hold latch's threshold), with one time constant towards
+high gain and another towards low gain. The differential output blends the two
+low-passes by that state and adds the dark offset of each gain. A second state
+node settles with the wake-up time constant and moves both outputs between the
+output common mode and their power-down level. Each output drives its load
+through 20 Ohm. ``start`` and ``track`` are ports only: the model reads the
+held gain from ``vgain``, so a bench around it steps ``vgain`` at the start
+edge.
+
+The ``model`` bench fits the model at its own corner. It simulates the
+transistors (``tia_core`` extracted) in four short decks of ``benches/model``:
+a transfer and then ac at both gains, as ``ac`` does; one start edge each way
+with lit and dark copies; 40 ns of power-down at high gain; and one weak burst.
+``romtia_measure/fit.py`` then takes the two-pole parameters from
+1/|Zt|^2, which is a polynomial in f^2, over the part of the response above
+half its mid-band value. A settling becomes the one time constant that enters
+the same 5% band at the same time as the record, so the model keeps the
+settling times of the switch and wake rows. Then the model runs an ac at high
+gain and 100 alternating strong and weak PRBS7 bursts (12.8 us, seeds in
+``romtia_measure/patterns.py``), and the slicer decides their payload bits.
+
+Fit at each corner from ``signoff sim signoff/romtia.toml model --corner
+CORNER``. The fitted dark offsets are below 1 nV, since no mismatch is drawn.
+
+=================  ========  =========  =========
+Parameter          typical   slow_cold  fast_hot
+=================  ========  =========  =========
+Zt high (Ohm)      4841      4572       4667
+fn high (MHz)      819.7     594.1      961.3
+Q high             0.720     0.798      0.670
+Zt low (Ohm)       123.0     162.7      124.0
+fn low (MHz)       1901      1272       2357
+Q low              0.541     0.546      0.529
+to high (ns)       0.383     0.569      0.239
+to low (ns)        0.201     0.347      0.140
+wake (ns)          4.30      5.51       3.42
+output CM (V)      0.380     0.326      0.425
+power-down (V)     0.788     0.592      0.972
+input level (V)    0.495     0.468      0.523
+=================  ========  =========  =========
+
+The module's defaults are the typical column, so a bench without a fit can use
+it as it is.
+
+MODEL_RESULTS
+
 CPU time
 --------
 

@@ -263,3 +263,19 @@ Planted circuit fault hidden by the layout
    changes nothing that the benches see. Fix: the planted circuit fault is a
    decade slip in one of the pair's load resistors, a cell that stays
    schematic.
+
+Model
+-----
+
+Settling fitted as one exponential
+   The first fit took each time constant from a straight line through ln of
+   the remaining error while it fell from 50% to 2% of the step. The wake-up
+   record at typical overshoots by 24% about 7 ns after ``pd`` falls, so fewer
+   than five samples lay in that range and the ``model`` bench stopped. Fix: a
+   settling becomes the one time constant that enters the 5% band at the same
+   time as the record, which also keeps the settling rows' times in the model.
+
+Relative paths in the model check
+   ``make model-check`` first wrote its transistor deck with the run folder's
+   paths as given, relative to the project, and ngspice, started in the
+   folder, could not find the header. Fix: the folder is resolved first.

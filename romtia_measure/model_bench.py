@@ -97,7 +97,7 @@ def decide(record, name):
 
 
 def characterise(folder):
-    """Transistor records of the corner, and the CPU seconds per ns of one burst."""
+    """Transistor records of the corner, and the CPU seconds and span of one burst."""
     for name, title in (("char_ac", "transfer, then ac at both gains"),
                         ("char_switch", "gain switch each way"),
                         ("char_wake", "wake-up from a short power-down")):
@@ -108,11 +108,11 @@ def characterise(folder):
         "romtia_afe one weak burst", ROOT / "benches" / "bursts.spice", [pattern]))
     span = patterns.sequence("single")[-1].end + 4e-9
     bits, eye, _ = decide(folder / "bursts.txt", "single")
-    return cpu / (span * 1e9), bits, eye
+    return cpu, span, bits, eye
 
 
 def run_model(folder, parameters):
-    """The fitted model's bandwidth, its bits over the long sequence and its CPU seconds per ns."""
+    """The fitted model's bandwidth, its bits over the long sequence, its CPU seconds and span."""
     simulate(folder, "model_ac", model_deck("romtia_afe model, ac at high gain",
                                             BODIES / "model_ac.spice", parameters))
     table = read_table(folder / "model_ac.txt", ["zt"])
@@ -123,7 +123,7 @@ def run_model(folder, parameters):
         "romtia_afe model, 100 bursts", BODIES / "model_bursts.spice", parameters, [pattern]))
     span = patterns.sequence("model")[-1].end + 4e-9
     bits, eye, _ = decide(folder / "model_bursts.txt", "model")
-    return bandwidth, bits, eye, cpu / (span * 1e9)
+    return bandwidth, bits, eye, cpu, span
 
 
 UNITS = {"zt_high": ("ohm", 1), "zt_low": ("ohm", 1), "fn_high": ("mhz", 1e-6),
@@ -146,17 +146,19 @@ def main(argv=None):
     folder = Path(folder)
     try:
         spiceinit(folder)
-        transistor_cpu, transistor_bits, transistor_eye = characterise(folder)
+        transistor_cpu, transistor_span, transistor_bits, transistor_eye = characterise(folder)
         parameters, extra = fit.fit(folder)
         for name, value in parameters.items():
             unit, scale = UNITS[name]
             show(f"fit_{name}_{unit}".rstrip("_"), value * scale)
 
-        bandwidth, bits, eye, model_cpu = run_model(folder, parameters)
+        bandwidth, bits, eye, model_cpu, model_span = run_model(folder, parameters)
     except (MeasureError, SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
+    show("transistor_burst_cpu_s", transistor_cpu)
+    show("model_bursts_cpu_s", model_cpu)
     show("transistor_burst_bits_ok", transistor_bits)
     show("transistor_burst_eye_mv", transistor_eye * 1e3)
     show("transistor_bw_high_mhz", extra["bw_high_hz"] * 1e-6)
@@ -164,7 +166,7 @@ def main(argv=None):
     show("eye_min_mv", eye * 1e3)
     show("bits_ok", bits)
     show("bw_error_pct", abs(bandwidth / extra["bw_high_hz"] - 1) * 100)
-    show("cpu_ratio", model_cpu / transistor_cpu)
+    show("cpu_ratio", (model_cpu / model_span) / (transistor_cpu / transistor_span))
     return 0
 
 

@@ -76,13 +76,16 @@ faults.
 | `switch_agrees_ac` | at most 2 % | 5.763 | slow_cold (also 2.24 at slow_hot) | extracted tia_core | missed (own) |
 
 The verdict of that run is `SIGNOFF OPEN`: it is not signed off. Not built
-yet, and listed in [signoff/pending](signoff/pending): the Verilog-A model
-(rows `model_bandwidth`, `model_bursts`), the wake-up sequencing logic (rows
+yet, and listed in [signoff/pending](signoff/pending): the wake-up sequencing logic (rows
 `logic_*` and `flow_*`), the top cell `romtia`, and the planted faults that go
 with those parts. Our own row `switch_agrees_ac` misses at slow_cold through
 the low-gain TIA's nonlinearity at the bench's 30 uA, and stands there too.
 The crossed corners, the mismatch runs and what extraction changed are in the
 design notes.
+
+The Verilog-A model (rows `model_bandwidth` and `model_bursts`) came later
+than that run and is not in the table. Its bench was run alone with `signoff
+sim` at each of the five corners, and its figures are in the design notes.
 
 ![Transimpedance at typical](doc/plots/transimpedance.png)
 
@@ -107,6 +110,7 @@ The project needs these on the machine:
 | Magic | the layout of `tia_core`, from `layout/tia_core.tcl` with the kit's device generators |
 | KLayout (its Python module, in `$PYTHON_EXE`) | the EXTBlock step on the GDS and the layout plot |
 | IHP SG13G2 kit in `$PDK_ROOT` | models, xschem symbols, Magic device generators, KLayout DRC deck |
+| OpenVAF | the Verilog-A model, compiled to OSDI for ngspice |
 | Python 3.11 or newer, pytest | measurement code and its tests (matplotlib for `make plots` only) |
 
 ## Use
@@ -120,7 +124,9 @@ make test     # measurement tests, then signoff run on each configuration in sig
 one corner of `signoff/romtia.limits.toml` or a crossing of `signoff/crossed.toml`, and `make plots` remakes the
 datasheet plots in `doc/plots` from typical runs of `ac` and `burst_long`.
 While working, `signoff sim signoff/romtia.toml BENCH --corner typical` runs
-one bench at one corner.
+one bench at one corner. `make model-check CORNER=typical` runs the model
+bench and then the model's 100 bursts on the transistors, and compares their
+bit decisions and eyes (about half an hour of CPU, not part of CI).
 
 ## Layout
 
@@ -128,10 +134,12 @@ one bench at one corner.
 |---|---|
 | `cells/` | xschem leaf cells: `tia_core`, `supply_filter`, `prepare`, `monostable`, `diffpair`, `followers`, `bias` |
 | `layout/` | the Magic script that draws `tia_core`, the EXTBlock step and the layout plot |
+| `model/` | the Verilog-A model of `romtia_afe` and the subcircuit that places it |
 | `netlist/romtia_afe.spice` | the front end, joining the leaves, with estimated wire loads |
 | `benches/` | the sign-off benches (plain ngspice decks) and the parts they share: the bench fixture, the high-gain transfer and the burst run |
 | `benches/blocks/` | block benches used while sizing |
-| `romtia_measure/` | measurement code: burst patterns, slicer, settling, bench records |
+| `benches/model/` | the model bench's characterisation decks and the model's own runs |
+| `romtia_measure/` | measurement code: burst patterns, slicer, settling, bench records, the model's fit and bench |
 | `signoff/` | `romtia.toml`, `tia_core.toml` (the drawn cell), `crossed.toml` (crossed corners), the locked `romtia.limits.toml` (an unchanged copy) and `pending` |
 | `tests/` | tests of the measurement code and the layout steps; `tests/faults/` holds planted faults |
 | `doc/` | datasheet, design notes, design review, failures, plots |
