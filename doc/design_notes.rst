@@ -397,27 +397,49 @@ gain and 100 alternating strong and weak PRBS7 bursts (12.8 us, seeds in
 Fit at each corner from ``signoff sim signoff/romtia.toml model --corner
 CORNER``. The fitted dark offsets are below 1 nV, since no mismatch is drawn.
 
-=================  ========  =========  =========
-Parameter          typical   slow_cold  fast_hot
-=================  ========  =========  =========
-Zt high (Ohm)      4841      4572       4667
-fn high (MHz)      819.7     594.1      961.3
-Q high             0.720     0.798      0.670
-Zt low (Ohm)       123.0     162.7      124.0
-fn low (MHz)       1901      1272       2357
-Q low              0.541     0.546      0.529
-to high (ns)       0.383     0.569      0.239
-to low (ns)        0.201     0.347      0.140
-wake (ns)          4.30      5.51       3.42
-output CM (V)      0.380     0.326      0.425
-power-down (V)     0.788     0.592      0.972
-input level (V)    0.495     0.468      0.523
-=================  ========  =========  =========
+=================  ========  =========  ========  =========  ========
+Parameter          typical   slow_cold  slow_hot  fast_cold  fast_hot
+=================  ========  =========  ========  =========  ========
+Zt high (Ohm)      4841      4572       4332      5150       4667
+fn high (MHz)      819.7     594.1      626.5     1027.6     961.3
+Q high             0.720     0.798      0.771     0.668      0.670
+Zt low (Ohm)       123.0     162.7      184.8     76.8       124.0
+fn low (MHz)       1901      1272       1377      2458       2357
+Q low              0.541     0.546      0.544     0.529      0.529
+to high (ns)       0.383     0.569      0.561     0.231      0.239
+to low (ns)        0.201     0.347      0.318     0.131      0.140
+wake (ns)          4.30      5.51       4.27      3.76       3.42
+output CM (V)      0.380     0.326      0.277     0.505      0.425
+power-down (V)     0.788     0.592      0.664     0.904      0.972
+input level (V)    0.495     0.468      0.456     0.522      0.523
+=================  ========  =========  ========  =========  ========
 
 The module's defaults are the typical column, so a bench without a fit can use
 it as it is.
 
-MODEL_RESULTS
+The model's figures, from the same runs. Bandwidths are at high gain, the
+transistors' from the characterisation's ac record, the model's from an ac run
+of the fitted model. The eye is the smallest preamble eye of the 100 bursts.
+The CPU ratio is CPU seconds per simulated nanosecond of the model's run over
+those of the transistors' one burst, from the ngspice children of the bench.
+
+=========  =======  ============  ===========  ========  =========  =======
+Corner     bits     BW trans.     BW model     error     CPU ratio  eye
+           decided  (MHz)         (MHz)        (%)                  (mV)
+=========  =======  ============  ===========  ========  =========  =======
+typical    12700    836.4         832.7        0.44      0.0132     33.2
+slow_cold  12700    661.5         660.0        0.22      0.0133     40.9
+slow_hot   12700    679.4         677.6        0.27      0.0144     39.4
+fast_cold  12700    969.6         964.5        0.53      0.0134     20.7
+fast_hot   12700    909.6         905.4        0.46      0.0140     33.5
+=========  =======  ============  ===========  ========  =========  =======
+
+At typical one run of the bench took 104 s of CPU (user time of the whole
+``signoff sim``): 24 s for the model's 12.8 us and
+18 s for the transistors' one burst of 126 ns, the rest in the other three
+decks and the slicer. Every corner took 98 s to 112 s.
+
+MODEL_CHECK
 
 CPU time
 --------
