@@ -64,7 +64,7 @@ blocks: netlists
 	  (cd benches/blocks && ngspice -b $$(basename $$deck)) || exit 1; \
 	done
 
-# the model's 100 bursts on the transistors too, about 25 CPU-minutes: make model-check CORNER=typical
+# the model's 100 bursts on the transistors too, about 32 CPU-minutes: make model-check CORNER=typical
 model-check: build
 	signoff sim signoff/romtia.toml model --corner $(CORNER) --out build/model_check
 	$(PYTHON) -m romtia_measure.model_check build/model_check/spec/model/$(CORNER)

@@ -439,7 +439,23 @@ At typical one run of the bench took 104 s of CPU (user time of the whole
 18 s for the transistors' one burst of 126 ns, the rest in the other three
 decks and the slicer. Every corner took 98 s to 112 s.
 
-MODEL_CHECK
+``make model-check CORNER=typical`` runs the bench and then the same 100
+bursts on the transistors (``tia_core`` extracted), with ``vgain`` moved at
+each payload start as in ``burst``. It took 30.4 min of CPU for the
+transistors and is not part of CI. At typical both decided all 12700 payload
+bits, and no decision differed. The model's payload eye, at the slicer's own
+phase and threshold, is within 1% of the transistors' on the weak bursts (43.1
+against 42.8 mV at the smallest) and 9% smaller on the strong ones (33.2
+against 36.4 mV). At 300 uA the low-gain TIA is past its small-signal range,
+as in ``switch_agrees_ac``, while the model takes the low gain from the ac
+record.
+
+The planted fault ``bias_resistor_decade`` draws the bias loop's resistor
+``R1`` in ``bias`` with ``l`` a decade long (110 um for 11 um). The fitted
+model then settles to low gain with 4.4 ns in place of 0.2 ns (the transistors'
+switch to low gain settles within 5% in 28.6 ns), and at typical it decides
+only 8245 of 12700 bits, all the losses on strong bursts. Its bandwidth still
+agrees with the transistors' within 0.8%, so ``model_bandwidth`` holds.
 
 CPU time
 --------
