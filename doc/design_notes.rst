@@ -446,9 +446,8 @@ transistors and is not part of CI. At typical both decided all 12700 payload
 bits, and no decision differed. The model's payload eye, at the slicer's own
 phase and threshold, is within 1% of the transistors' on the weak bursts (43.1
 against 42.8 mV at the smallest) and 9% smaller on the strong ones (33.2
-against 36.4 mV). At 300 uA the low-gain TIA is past its small-signal range,
-as in ``switch_agrees_ac``, while the model takes the low gain from the ac
-record.
+against 36.4 mV). The model takes its low gain from the small-signal record,
+and we have not traced the difference at 300 uA.
 
 The planted fault ``bias_resistor_decade`` draws the bias loop's resistor
 ``R1`` in ``bias`` with ``l`` a decade long (110 um for 11 um). The fitted
