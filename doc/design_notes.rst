@@ -359,6 +359,103 @@ pair outputs        8 each
 ``nbias``           20
 ==================  ============  ==========================================
 
+Behavioural model
+-----------------
+
+``model/romtia_afe.va`` is a Verilog-A module, ``romtia_afe_va``, compiled by
+OpenVAF into ``build/model/romtia_afe.osdi``. It has the ports of
+``romtia_afe`` in the same order, so ``model/romtia_afe.spice`` drops it into a
+deck in place of the front end. It is continuous in time, because OpenVAF
+compiles ``cross``, ``timer``, ``transition`` and ``absdelay`` and then gets
+them wrong.
+
+The photodiode current is read across a 20 Ohm input resistance from the TIA's
+dark input level, and it feeds two second-order low-passes, one for each gain,
+each with its mid-band transimpedance, natural frequency and Q. The held gain is
+a state node that settles through an RC towards a smooth step of ``vgain`` at
+half the supply (the hold latch's threshold), with one time constant towards
+high gain and another towards low gain. The differential output blends the two
+low-passes by that state and adds the dark offset of each gain. A second state
+node settles with the wake-up time constant and moves both outputs between the
+output common mode and their power-down level. Each output drives its load
+through 20 Ohm. ``start`` and ``track`` are ports only: the model reads the
+held gain from ``vgain``, so a bench around it steps ``vgain`` at the start
+edge.
+
+The ``model`` bench fits the model at its own corner. It simulates the
+transistors (``tia_core`` extracted) in four short decks of ``benches/model``:
+a transfer and then ac at both gains, as ``ac`` does; one start edge each way
+with lit and dark copies; 40 ns of power-down at high gain; and one weak burst.
+``romtia_measure/fit.py`` then takes the two-pole parameters from
+1/|Zt|^2, which is a polynomial in f^2, over the part of the response above
+half its mid-band value. A settling becomes the one time constant that enters
+the same 5% band at the same time as the record, so the model keeps the
+settling times of the switch and wake rows. Then the model runs an ac at high
+gain and 100 alternating strong and weak PRBS7 bursts (12.8 us, seeds in
+``romtia_measure/patterns.py``), and the slicer decides their payload bits.
+
+Fit at each corner from ``signoff sim signoff/romtia.toml model --corner
+CORNER``. The fitted dark offsets are below 1 nV, since no mismatch is drawn.
+
+=================  ========  =========  ========  =========  ========
+Parameter          typical   slow_cold  slow_hot  fast_cold  fast_hot
+=================  ========  =========  ========  =========  ========
+Zt high (Ohm)      4841      4572       4332      5150       4667
+fn high (MHz)      819.7     594.1      626.5     1027.6     961.3
+Q high             0.720     0.798      0.771     0.668      0.670
+Zt low (Ohm)       123.0     162.7      184.8     76.8       124.0
+fn low (MHz)       1901      1272       1377      2458       2357
+Q low              0.541     0.546      0.544     0.529      0.529
+to high (ns)       0.383     0.569      0.561     0.231      0.239
+to low (ns)        0.201     0.347      0.318     0.131      0.140
+wake (ns)          4.30      5.51       4.27      3.76       3.42
+output CM (V)      0.380     0.326      0.277     0.505      0.425
+power-down (V)     0.788     0.592      0.664     0.904      0.972
+input level (V)    0.495     0.468      0.456     0.522      0.523
+=================  ========  =========  ========  =========  ========
+
+The module's defaults are the typical column, so a bench without a fit can use
+it as it is.
+
+The model's figures, from the same runs. Bandwidths are at high gain, the
+transistors' from the characterisation's ac record, the model's from an ac run
+of the fitted model. The eye is the smallest preamble eye of the 100 bursts.
+The CPU ratio is CPU seconds per simulated nanosecond of the model's run over
+those of the transistors' one burst, from the ngspice children of the bench.
+
+=========  =======  ============  ===========  ========  =========  =======
+Corner     bits     BW trans.     BW model     error     CPU ratio  eye
+           decided  (MHz)         (MHz)        (%)                  (mV)
+=========  =======  ============  ===========  ========  =========  =======
+typical    12700    836.4         832.7        0.44      0.0132     33.2
+slow_cold  12700    661.5         660.0        0.22      0.0133     40.9
+slow_hot   12700    679.4         677.6        0.27      0.0144     39.4
+fast_cold  12700    969.6         964.5        0.53      0.0134     20.7
+fast_hot   12700    909.6         905.4        0.46      0.0140     33.5
+=========  =======  ============  ===========  ========  =========  =======
+
+At typical one run of the bench took 104 s of CPU (user time of the whole
+``signoff sim``): 24 s for the model's 12.8 us and
+18 s for the transistors' one burst of 126 ns, the rest in the other three
+decks and the slicer. Every corner took 98 s to 112 s.
+
+``make model-check CORNER=typical`` runs the bench and then the same 100
+bursts on the transistors (``tia_core`` extracted), with ``vgain`` moved at
+each payload start as in ``burst``. It took 30.4 min of CPU for the
+transistors and is not part of CI. At typical both decided all 12700 payload
+bits, and no decision differed. The model's payload eye, at the slicer's own
+phase and threshold, is within 1% of the transistors' on the weak bursts (43.1
+against 42.8 mV at the smallest) and 9% smaller on the strong ones (33.2
+against 36.4 mV). The model takes its low gain from the small-signal record,
+and we have not traced the difference at 300 uA.
+
+The planted fault ``bias_resistor_decade`` draws the bias loop's resistor
+``R1`` in ``bias`` with ``l`` a decade long (110 um for 11 um). The fitted
+model then settles to low gain with 4.4 ns in place of 0.2 ns (the transistors'
+switch to low gain settles within 5% in 28.6 ns), and at typical it decides
+only 8245 of 12700 bits, all the losses on strong bursts. Its bandwidth still
+agrees with the transistors' within 0.8%, so ``model_bandwidth`` holds.
+
 CPU time
 --------
 
