@@ -69,9 +69,13 @@ model-check: build
 	signoff sim signoff/romtia.toml model --corner $(CORNER) --out build/model_check
 	$(PYTHON) -m romtia_measure.model_check build/model_check/spec/model/$(CORNER)
 
-# datasheet plots, from the typical runs of ac and burst_long (needs matplotlib)
+# datasheet plots, from these runs of the benches (needs matplotlib)
 plots: build
-	signoff sim signoff/romtia.toml ac --corner typical
+	signoff sim signoff/romtia.toml ac
+	signoff sim signoff/romtia.toml psrr --samples 0
+	signoff sim signoff/romtia.toml noise
+	signoff sim signoff/romtia.toml switch --samples 0
+	signoff sim signoff/romtia.toml wake --corner typical
 	signoff sim signoff/romtia.toml burst_long --corner typical
 	$(PYTHON) -m romtia_measure.plots doc/plots
 

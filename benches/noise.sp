@@ -12,6 +12,11 @@ meas ac zt_mid find zt at=10meg
 
 * output noise to 833 MHz over the mid-band transimpedance
 noise v(outp, outn) ipd dec 20 10k 833meg
+setplot noise1
+let input_density = inoise_spectrum
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt input_density
 setplot noise2
 let in_rms_na = 1e9 * onoise_total / ac1.zt_mid
 echo "in_rms_na = $&in_rms_na"

@@ -11,5 +11,8 @@ let ripple_out = mag(v(outp) - v(outn))
 let ripple_tia = mag(v(xdut.xafe.tia_out) - v(xdut.xafe.tia_ref))
 meas ac ripple_vv find ripple_out at=100meg
 meas ac ripple_tia_vv find ripple_tia at=100meg
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.txt ripple_out ripple_tia
 .endc
 .end

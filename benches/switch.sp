@@ -1,58 +1,65 @@
-* romtia_afe gain switch by prepare and hold, both directions
+* romtia gain switch by prepare and hold, both directions, timed from start_req
 .include $ROOT/netlist/romtia_afe.spice
+.include $ROOT/netlist/romtia.spice
 .include $ROOT/benches/fixture.spice
 
-.param light_high=10u light_low=30u light=1 low_before=0 track_switch=0
+.param light_high=10u light_low=30u light=1
 .csparam light_high={light_high} light_low={light_low}
 .option method=gear reltol=1e-4
 
-* vgain steps at the setup time before the start edge
-.param gain_step=5n setup=80n
-.param start_edge={gain_step+setup}
+* The logic leaves reset at 1 ns and power-down at its first falling clock
+* edge. start_req is launched 0.3 ns after the rising clock edge at 90 ns, and
+* vgain steps at the setup time before it. The light comes on at 20 ns, once
+* the front end is awake: in the operating point the logic is in reset and the
+* TIA powered down, and a photocurrent into it then leaves the operating point
+* without a solution in some mismatch samples.
+.param request_edge=90.3n setup=80n light_on=20n
+.param gain_step={request_edge-setup}
 
 vsupply vdd 0 {vdd}
-vtrack track 0 {track_switch*vdd}
-vpd pd 0 0
+vclk clk_source 0 pulse(0 {vdd} 2n 100p 100p 3.9n 8n)
+vrst rst_source 0 pwl(0 0 1n 0 1.1n {vdd})
+vtrack_off track_off 0 0
+vpd pd_source 0 0
+vstart start_source 0 pwl(0 0 {request_edge-50p} 0 {request_edge+50p} {vdd})
 
 * to high gain
-ipd_high 0 iin_high dc {light*light_high}
+ipd_high 0 iin_high pwl(0 0 {light_on} 0 {light_on+100p} {light*light_high})
 vgain_high gain_high 0 pwl(0 {vdd} {gain_step} {vdd} {gain_step+100p} 0)
-vstart_high start_high_source 0 pulse(0 {vdd} {start_edge} 100p 100p 20n 200n)
-xhigh iin_high outp_high outn_high gain_high start_high_source track pd vdd afe_bench
+xhigh iin_high outp_high outn_high ready_high gain_high clk_source rst_source pd_source start_source track_off vdd romtia_bench
 
-* to low gain, and the small-signal check of the final low gain, held by track
-ipd_low 0 iin_low dc {light*light_low} ac 1
-vgain_low gain_low 0 pwl(0 {low_before} {gain_step} {low_before} {gain_step+100p} {vdd})
-vstart_low start_low_source 0 pulse(0 {vdd} {start_edge} 100p 100p 20n 200n)
-xlow iin_low outp_low outn_low gain_low start_low_source track pd vdd afe_bench
+* to low gain
+ipd_low 0 iin_low pwl(0 0 {light_on} 0 {light_on+100p} {light*light_low})
+vgain_low gain_low 0 pwl(0 0 {gain_step} 0 {gain_step+100p} {vdd})
+xlow iin_low outp_low outn_low ready_low gain_low clk_source rst_source pd_source start_source track_off vdd romtia_bench
 
 * each copy holds the old gain, which is on vgain and prep at the operating point
-.ic v(xhigh.xafe.xtia.hold)={vdd} v(xlow.xafe.xtia.hold)=0
+.ic v(xhigh.xromtia.xafe.xtia.hold)={vdd} v(xlow.xromtia.xafe.xtia.hold)=0
 
 .control
 set num_threads=1
-save vdd v(xhigh.start) v(xlow.start) v(xlow.xafe.xtia.hold)
+save vdd v(xhigh.start_req) v(xlow.start_req) v(xhigh.xromtia.start) v(xlow.xromtia.start)
 save outp_high outn_high outp_low outn_low
 
 * Lit, then dark: the transimpedance is the difference of two runs of the same
 * copy, because two copies draw their own mismatch and their dark outputs then
 * differ by millivolts, hundreds of ohms at these currents. Each run goes 35 ns
-* past the start edge with the step bounded at 50 ps. A 5 ps bound moves the
+* past the request with the step bounded at 50 ps. A 5 ps bound moves the
 * settling times by less than 0.01 ns at slow_cold and fast_cold, for 8 times
 * the CPU time.
-tran 5p 120n 0 50p
-meas tran held_low find v(xlow.xafe.xtia.hold) at=120n
-set held = $&held_low
-let start_high = v(xhigh.start)
-let start_low = v(xlow.start)
+tran 5p 125.3n 0 50p
+let request_high = v(xhigh.start_req)
+let request_low = v(xlow.start_req)
+let start_high = v(xhigh.xromtia.start)
+let start_low = v(xlow.xromtia.start)
 let diff_high = v(outp_high) - v(outn_high)
 let diff_low = v(outp_low) - v(outn_low)
-linearize vdd start_high start_low diff_high diff_low
+linearize vdd request_high request_low start_high start_low diff_high diff_low
 set lit = $curplot
 
 alterparam light = 0
 reset
-tran 5p 120n 0 50p
+tran 5p 125.3n 0 50p
 let diff_high = v(outp_high) - v(outn_high)
 let diff_low = v(outp_low) - v(outn_low)
 linearize diff_high diff_low
@@ -64,17 +71,6 @@ let zt_high = (diff_high - {$dark}.diff_high) / $&light_high
 let zt_low = (diff_low - {$dark}.diff_low) / $&light_low
 set wr_singlescale
 set wr_vecnames
-wrdata switch.txt vdd start_high start_low zt_high zt_low
-meas tran zt_low_final avg zt_low from=118n to=120n
-
-* the low copy at its held voltage, dark, with its switch closed by track
-alterparam low_before = $held
-alterparam track_switch = 1
-reset
-ac dec 10 1meg 100meg
-let zt_check = mag(v(outp_low) - v(outn_low))
-meas ac zt_low_ac find zt_check at=10meg
-let low_vs_ac_pct = 100 * abs({$lit}.zt_low_final / zt_low_ac - 1)
-echo "low_vs_ac_pct = $&low_vs_ac_pct"
+wrdata switch.txt vdd request_high request_low start_high start_low zt_high zt_low
 .endc
 .end

@@ -112,8 +112,9 @@ hold node to ``vgain`` in DC at every corner (``track_hold``, at most
 
 ``vgain`` is a two-level input, read against the latch's threshold near
 vdd/2 after the pulse, and it must reach its new rail before the start edge.
-We ran ``switch`` at slow_cold with ``vgain`` stepped at a given time before
-the edge (``signoff sim signoff/romtia.toml switch --corner slow_cold --at
+We ran the switch bench of the front end alone (now ``switch_afe``) at
+slow_cold with ``vgain`` stepped at a given time before the edge (``signoff
+sim signoff/romtia.toml switch_afe --corner slow_cold --at
 setup=20n,40n,60n,80n``):
 
 ==========================  =================  ================
@@ -269,12 +270,16 @@ Mismatch
 =============================  ==========  =======  ============================
 Row                            Corner      Samples  Worst sample
 =============================  ==========  =======  ============================
-``psrr_mismatch``              typical     30       0.009 V/V
-``psrr_mismatch_fast_cold``    fast_cold   30       0.030 V/V
-``switch_to_high_mismatch``    slow_cold   10       1.72 ns
-``switch_to_low_mismatch``     slow_cold   10       2.22 ns
-``dark_offset_mismatch``       slow_cold   10       11.6 mV
+``psrr_mismatch``              typical     30       0.0095 V/V
+``psrr_mismatch_fast_cold``    fast_cold   30       0.032 V/V
+``switch_to_high_mismatch``    slow_cold   10       1.72 ns (``switch_afe``)
+``switch_to_low_mismatch``     slow_cold   10       2.20 ns (``switch_afe``)
+``dark_offset_mismatch``       slow_cold   10       12.0 mV
 =============================  ==========  =======  ============================
+
+The switch rows time the front end's share of the switch from its ``start``
+pin, on the front end alone (``switch_afe``). The logic's start gate adds
+0.09 ns to 0.21 ns over the corners (``switch.start_path_ns``).
 
 The dark offset spreads more at fast_cold: 10 samples there (``signoff sim``
 of ``offset`` on a scratch configuration) gave -3.3 to 12.7 mV at high gain
@@ -453,19 +458,102 @@ The planted fault ``bias_resistor_decade`` draws the bias loop's resistor
 ``R1`` in ``bias`` with ``l`` a decade long (110 um for 11 um). The fitted
 model then settles to low gain with 4.4 ns in place of 0.2 ns (the transistors'
 switch to low gain settles within 5% in 28.6 ns), and at typical it decides
-only 8245 of 12700 bits, all the losses on strong bursts. Its bandwidth still
-agrees with the transistors' within 0.8%, so ``model_bandwidth`` holds.
+only 8245 of 12700 bits, all the losses on strong bursts. At slow_cold and
+fast_hot the starved front end does not settle within the bench's records (at
+slow_cold it oscillates with periods of about 16 ns and 80 ns), and the bench
+counts no bit as right, because no model can be fitted to it. Its bandwidth
+still agrees with the transistors' within 0.8%, so ``model_bandwidth`` holds.
+
+Wake-up sequencing logic
+------------------------
+
+``rtl/wake_seq.sv`` sits between the MAC's 125 MHz clock domain and the front
+end. The MAC launches ``pd_req`` and ``start_req`` from rising-edge flops, so
+we sample them on the falling edge, half a cycle later, when they are stable.
+Two registers do the work there. ``pd`` copies ``pd_req``, so power-down
+begins at the falling edge after the request, and a start launched on the same
+rising edge (at most 2 ns after it) has finished its pulse of at most 1 ns
+when ``pd`` rises half a cycle after that edge.
+The start enable drops with ``pd_req`` and lifts again only on a low sample of
+``start_req`` taken at a falling edge once ``pd`` is already low. A request
+that is held high through power-down, or that rises during it, therefore
+cannot reach the front end until the MAC has taken it low once after wake-up.
+The simpler rule of a low sample since ``pd_req`` rose lets a request that was
+low at entry and rose during power-down through as a full pulse at wake-up,
+which would replace the held gain.
+
+``start`` is ``start_req`` and the enable through one ``sg13g2_and2_2``, which
+is instantiated by name, marked dont_touch in the flow, with both ports left
+unbuffered. The start path is one gate delay, 0.09 ns at fast_cold to 0.21 ns
+at slow_cold (``switch.start_path_ns``), against the 0.5 ns that the switch
+budget gives it. ``ready`` rises four clock cycles after ``pd`` falls, which is
+32 ns against a wake-up of at most 18 ns. Reset is asynchronous and gives
+power-down with the start blocked and ``ready`` low.
+
+The ``logic`` bench runs the RTL in Icarus under ngspice (d_cosim) around the
+Verilog-A model at its typical defaults, and judges 13 cases from the records
+of ``pd``, ``start`` and ``ready``: the first start after reset, start latency,
+a request shorter than a cycle, ``pd_req`` and ``start_req`` on the same edge,
+a request blocked in power-down, a request before wake-up, requests at and
+just after the enable lifts, a request held high through power-down, one
+rising during it, a ``pd_req`` shorter than a cycle between falling edges and
+one across a falling edge, and reset in operation. With ``ready`` it also
+checks that the model's output has settled. A separate Icarus testbench holds
+reset with ``clk``, ``pd_req`` and ``start_req`` in each of their 64
+combinations of 0, 1, x and z, and counts outputs that are not 0 or 1 (624
+checks). The planted logic fault drops the ``pd`` term from the lift
+condition, so the enable lifts at the same falling edge at which ``pd`` falls,
+and the case of a request in the first cycle after wake-up fails.
+
+``flow/run.sh`` takes ``wake_seq`` through the stock OpenROAD flow with the
+kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, and OpenSTA reads
+the routed result one corner at a time with a 5% derate. The input delays are
+0.2 ns to 2.0 ns after the rising clock edge, the output delay 1 ns, and the
+loads 30 fF on ``start``, 350 fF on ``pd`` (the power-down headers' gates in
+``tia_core``) and 10 fF on ``ready``. The flow takes 44 s on two threads.
+
+==========================  ==========
+Figure (``flow`` bench)     Value
+==========================  ==========
+route violations            0
+setup slack, slow           1.563 ns
+hold slack, slow            0.310 ns
+setup slack, fast           1.754 ns
+hold slack, fast            0.093 ns
+==========================  ==========
+
+Top level
+---------
+
+``netlist/romtia.spice`` is written by ``romtia_measure/gates.py`` from the
+flow's routed netlist (``make logic-netlist``) and committed. It holds
+``wake_seq`` in the kit's standard cells (fill cells left out) and the top
+cell ``romtia``, which joins it to ``romtia_afe`` on ``pd`` and ``start`` with
+estimated wire loads of 20 fF and 5 fF. ``switch``, ``burst`` and
+``burst_long`` run on ``romtia``, with ``clk`` at 125 MHz and ``rst_n``,
+``pd_req`` and ``start_req`` driven through 100 Ohm with 100 ps edges. The
+requests are launched 0.3 ns after a rising clock edge, the logic leaves reset
+at 1 ns, and the first burst starts at 50.3 ns, after ``ready``. The switch
+rows are timed from ``start_req``, and our rows ``switch_budget_*`` time the
+same settling from ``start``.
+
+``pd_start`` runs ``romtia`` at typical for 1.18 us. A first request moves low
+gain onto the hold node, high gain is then prepared on ``vgain``, ``pd_req``
+is high for 1 us, and ``start_req`` rises 300 ns into the power-down and stays
+high through the wake-up. The hold node ends within 0.001% of vdd of where it
+was, ``start`` never rises above 0.08% of vdd, and ``ready`` rises 36.1 ns
+after ``pd_req`` falls.
 
 CPU time
 --------
 
 CPU time of one run of each bench at typical, from ``signoff sim
-signoff/romtia.toml BENCH --corner typical -j 1`` under ``/usr/bin/time``,
-eight benches at a time on this machine's 8 cores (one ngspice thread a run).
-A bench with mismatch rows ran its samples too, and the figure is the total
-divided by the runs. A whole ``signoff run signoff/romtia.toml`` over the five
-corners, with the mismatch runs and the planted fault, took 6 min 14 s on
-8 cores and 43 min of CPU.
+signoff/romtia.toml BENCH --corner typical`` under the shell's ``time`` (user
+and system time of the whole command, one ngspice thread a run), with other
+runs sharing the machine. A bench with mismatch rows ran its samples too where
+the figure says so, and the figure is the total divided by the runs. The
+benches on ``romtia`` carry the logic's gates and its 125 MHz clock, which
+costs three to four times the CPU of the same bench on ``romtia_afe``.
 
 ================  ====================================  ========
 Bench             Simulated                             CPU (s)
@@ -473,7 +561,10 @@ Bench             Simulated                             CPU (s)
 ``ac``            20 ns, then ac at both gains           18.7
 ``noise``         20 ns, then noise                      9.4
 ``psrr``          20 ns, then ac (61 runs)               3.7
-``switch``        2 copies, lit and dark, 120 ns each    35.9
+``switch``        2 copies of ``romtia``, lit and dark,  249
+                  125 ns each
+``switch_afe``    2 copies, lit and dark, 120 ns each,   49.5
+                  then ac
 ``wake``          4 copies for 1.1 us                    28.3
 ``startup``       60 ns                                  20.8
 ``startup_ramp``  3 copies for 10.3 us                   38.2
@@ -481,6 +572,16 @@ Bench             Simulated                             CPU (s)
 ``pd``            200 ns                                 5.3
 ``droop``         2 copies for 10 us                     17.7
 ``offset``        2 copies for 20 ns (11 runs)           14.3
-``burst``         254 ns                                 41.7
-``burst_long``    382 ns                                 60.7
+``burst``         ``romtia``, 298 ns                     150
+``burst_long``    ``romtia``, 426 ns                     238
+``pd_start``      ``romtia``, 1.18 us                    220
+``model``         4 short transistor decks, then the     104
+                  model for 12.8 us
+``logic``         RTL around the model, reset test       4.8
+``flow``          OpenROAD flow on 2 threads, OpenSTA    51
 ================  ====================================  ========
+
+The first whole ``signoff run signoff/romtia.toml`` with the logic and the
+model took 36 min on 8 cores and 192 min of CPU, 70 min of it in the ten
+mismatch samples of the switch on ``romtia``. Those rows now run on
+``switch_afe`` (see the failures).

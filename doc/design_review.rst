@@ -9,12 +9,14 @@ specification, the plan and a description of the change (L1 and L2). The
 landed front end was then read and run at crossed corners and over mismatch
 (C1 to C7). Its fixes changed the architecture again (supply filter,
 full-scale replica, clocked latch), and a fresh reviewer who saw only the
-specification, the plan and a description of the change found B1 and B2. Figures
+specification, the plan and a description of the change found B1 and B2. One
+more reading of the plan and the landed design ahead of the logic, the model
+and the top level found D1 to D5. D2 and D3 had been met by the fixes of C1 and
+C7, and D1, D4 and D5 are in the table. Figures
 in the table come from ``signoff run`` on ``signoff/romtia.toml`` and
 ``signoff/crossed.toml``, with ``tia_core`` extracted from its layout and
-the other cells as schematics, unless a row names another run. Each fault is kept here with the test or run that
-covers it. "Pending" means the part that carries the test is not built yet and
-the case stands in ``signoff/pending``.
+the other cells as schematics, unless a row names another run. Each fault is
+kept here with the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -45,12 +47,13 @@ the case stands in ``signoff/pending``.
        ``psrr`` first make a real transfer from the other gain, then set
        ``vgain`` to the held voltage with ``track`` high.
      - Those benches print their held voltage, and our row ``track_hold``
-       keeps the operating point within 2 mV of it (at most 0.007 mV). Our
-       row ``switch_agrees_ac`` holds the switch bench's final low-gain
-       transimpedance within 2% of the small-signal one at the same held
-       voltage. It misses at slow_cold (5.76%) and slow_hot (2.24%) through the low-gain TIA's
-       nonlinearity at the bench's 30 uA, not a hold error (0.55% at 3 uA),
-       and stands in ``signoff/pending``.
+       keeps the operating point within 2 mV of it (at most 0.013 mV). Our
+       row ``switch_agrees_ac`` holds the final low-gain transimpedance of
+       ``switch_afe`` (the front end alone) within 2% of the small-signal one
+       at the same held voltage. It misses at slow_cold (5.76%) and slow_hot
+       (2.24%) through the low-gain TIA's nonlinearity at the bench's 30 uA,
+       not a hold error (0.55% at 3 uA). Three attempts are recorded in the
+       failures, and the row stands in ``signoff/pending``.
    * - R3
      - At low gain RF drops about fifteenfold and the pair's capacitance on
        ``tia_out`` makes the loop peak above 1 dB.
@@ -87,9 +90,13 @@ the case stands in ``signoff/pending``.
        switch takes 10.5 ns at slow_cold, and a 40 ns ``ready`` blocks a
        start between 30 and 40 ns.
      - Serious
-     - ``start_req`` and ``pd_req`` each pass one gate whose enable changes
-       on falling clock edges. Start is blocked only in power-down.
-     - Pending: ``wake_seq`` is not built.
+     - ``start_req`` passes one AND gate whose enable changes on falling
+       clock edges, and ``pd`` is a register on the falling edge. Start is
+       blocked only in power-down.
+     - ``switch`` on ``romtia`` is timed from ``start_req`` (at most 2.53 ns,
+       slow_cold), our row ``start_path`` holds the gate's delay to 0.5 ns
+       (0.21 ns at slow_cold), and the ``logic`` bench puts ``start_req``
+       edges before, at and after the enable changes.
    * - R7
      - Supply ripple cancels only if main and replica agree within 8% at
        100 MHz, and the dummy MIM moves 10% over the cap corners while the
@@ -136,11 +143,10 @@ the case stands in ``signoff/pending``.
        makes a full pulse and moves the next burst's gain onto the hold node,
        so the held gain is lost at wake-up.
      - Serious
-     - The start gate lifts after power-down only once ``start_req`` has been
-       sampled low since ``pd_req`` rose.
-     - Pending: the rule is written into the ``wake_seq`` item of
-       ``signoff/pending``, and its bench must cover a ``start_req`` held
-       high throughout and one rising during power-down.
+     - The start gate lifts after power-down only on a low sample of
+       ``start_req`` (the rule was sharpened by D1).
+     - The ``logic`` bench's cases ``start_held_through_power_down`` and
+       ``start_rising_in_power_down``.
    * - S2
      - The rows that the specification requires on the extracted layout
        (transimpedance, bandwidth, noise, supply rejection) are judged on the
@@ -188,11 +194,13 @@ the case stands in ``signoff/pending``.
    * - C4
      - The leaf schematics had no wires, so xschem showed no circuit.
      - Moderate
-     - ``tia_core`` is redrawn as a circuit, and the new ``supply_filter``
-       is drawn with wires. The other five leaves follow with the datasheet.
-     - The netlist of the redrawn ``tia_core`` was compared device for device
-       with the target netlist of the new design, and LVS matches it with the
-       layout.
+     - Every leaf is redrawn as a circuit with wires, signal left to right
+       and supplies at the top and bottom. The monostable's inner nodes are
+       renamed ``gate``, ``gate_b`` and ``gate_d``, so that ``hold`` names
+       only the hold node of ``tia_core``.
+     - The netlist of each redrawn leaf was compared device for device with
+       the one it replaced (the monostable's three renamed nodes mapped), and
+       LVS matches ``tia_core`` with its layout.
    * - C5
      - Start-up was shown only from an instant supply with every node at 0 V.
      - Moderate
@@ -234,3 +242,38 @@ the case stands in ``signoff/pending``.
      - Minor
      - Both are rows of ``signoff/crossed.toml``.
      - ``signoff run signoff/crossed.toml``.
+   * - D1
+     - With ``start_req`` low when ``pd_req`` rises, the rule "sampled low
+       since ``pd_req`` rose" is met at once. A ``start_req`` that then rises
+       during power-down and stays high passes the gate when the block lifts,
+       so the monostable gives a full pulse after ``pd`` falls and the gain
+       on ``vgain`` replaces the held one.
+     - Serious
+     - The start enable lifts only on a low sample of ``start_req`` taken at
+       a falling clock edge after ``pd`` has fallen.
+     - The ``logic`` bench's cases ``start_rising_in_power_down`` and
+       ``start_held_through_power_down``, and ``pd_start`` on ``romtia`` at
+       typical: ``start_req`` rises 300 ns into 1 us of power-down and stays
+       high, and the held low gain is kept (our rows ``pd_start_hold``,
+       ``pd_start_blocked``, ``ready_after_wake``).
+   * - D4
+     - A transistor record as long as the model's 100 bursts takes about
+       730 s a corner, 67 CPU-minutes over five corners and twice that with
+       the model fault.
+     - Serious
+     - ``model`` compares CPU time per simulated nanosecond with one short
+       transistor burst. The 100-burst transistor record is the make target
+       ``model-check``, outside CI.
+     - ``model`` prints the CPU ratio (about 0.012 at every corner). The
+       CPU time of each bench is in the design notes, and CI prints its total
+       time. ``make model-check`` at typical took 30 min of CPU.
+   * - D5
+     - With ``pd_req`` and ``start_req`` on the same clock edge both pass
+       their gates at once, and ``pd`` cuts the monostable's pulse to a few
+       hundred picoseconds, which can leave the hold node between the
+       latch's switching levels as the TIA shuts down.
+     - Moderate
+     - ``pd`` rises on the falling clock edge after ``pd_req``, 4 ns after a
+       start launched on the rising edge, whose pulse lasts at most 1 ns.
+     - The ``logic`` bench's case ``same_edge_power_down``: one full pulse,
+       then ``pd`` at the falling edge.

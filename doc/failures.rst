@@ -226,8 +226,21 @@ Low-gain transimpedance against the small-signal one (our row ``switch_agrees_ac
    the light the bench uses, so the low-gain TIA's own nonlinearity makes the
    difference. With the filtered supply the low gain is lower and steeper in
    the feedback MOS's overdrive, and the row reads 5.76% at slow_cold and 2.24% at slow_hot; with
-   3 uA in place of 30 uA the same comparison gives 0.55%. Not fixed: the row
-   stands in ``signoff/pending`` with its figure.
+   3 uA in place of 30 uA the same comparison gives 0.55%, so the difference
+   grows with the current, as a second-order term does. This is the first of
+   three attempts.
+
+   Two sizings of the feedback MOS were then run on the schematic at
+   slow_cold (``signoff sim ... --corner slow_cold --samples 0 --schematic``
+   of the switch bench on a copy, with the same check that ``switch_afe``
+   makes now, against 5.76% for the design as it stands on its schematic). A wider ``MF`` (28 um in place of 20 um, main and
+   replica) lowers the low gain to 60 Ohm and raises the difference to 16.3%.
+   A shorter one (0.2 um in place of 0.3 um) gives 4.70%, but its threshold
+   rises on the kit's short-channel roll-up and the low gain reaches 280 Ohm
+   of the 300 Ohm limit. The difference stays near 9 Ohm in all three, so it
+   does not come from the feedback MOS's overdrive, and neither sizing is
+   kept. The row stands in ``signoff/pending`` with its best figure, 5.76%
+   at slow_cold, as out of reach in this design.
 
 Two DC states of the hold latch in a block deck
    At slow_cold the TIA small-signal block deck found the operating point with
@@ -279,3 +292,47 @@ Relative paths in the model check
    ``make model-check`` first wrote its transistor deck with the run folder's
    paths as given, relative to the project, and ngspice, started in the
    folder, could not find the header. Fix: the folder is resolved first.
+
+Planted model fault that stopped the fit
+   The first model fault draws the bias loop's resistor a decade long, which
+   starves the pair and the followers. At typical the model then decides 8245
+   of 12700 bits, but at slow_cold, fast_cold and fast_hot the starved front
+   end oscillates (periods of about 16 ns and 80 ns), its switch record never
+   settles, and the bench stopped with an error, so ``signoff run`` counted
+   the fault as not caught. Fix: a settling record that does not come to rest
+   is named in the bench's output, and the bench counts no bit as right,
+   because no model can be fitted to it. Three milder slips were tried first
+   at slow_cold (the followers' sink reference with m=16, the pair's tail with
+   m=1, the bias loop's MN2 with m=2). Each left all 12700 bits right, because
+   the model is linear and the slicer takes its threshold from the preamble,
+   so the model's bits fall only when the gain switch or the bandwidth slows
+   a great deal.
+
+Top level (romtia)
+------------------
+
+Small-signal check through the logic
+   On ``romtia`` the switch bench's small-signal check of the final low gain
+   took its operating point from the logic, in which nothing holds ``pd``
+   low: at fast_cold it read 2.2 Ohm, and ``switch_agrees_ac`` 3376%. A
+   ``.nodeset`` on ``pd`` fought the reset in the transient's operating point.
+   Fix: the check moved to ``switch_afe``, the switch bench of the front end
+   alone, where ``pd`` is a pin held low, and the nodeset is gone.
+
+Photocurrent into a powered-down TIA
+   With the logic in reset at the operating point, the TIA is powered down,
+   and the switch bench's 10 uA and 30 uA then had no path but the TIA's
+   leakage. The transient's operating point failed in 4 of 10 mismatch
+   samples at slow_cold ("timestep too small" at the photodiode node), and
+   in 6 of 10 once the nodeset was gone. Fix: the light comes on at 20 ns,
+   after the logic has released power-down.
+
+CPU time of the switch mismatch runs
+   Timed from ``start_req``, one run of ``switch`` with its two copies of
+   ``romtia`` takes about 5 min of CPU at slow_cold, against under a minute
+   on the front end alone, so the ten mismatch samples of our rows
+   ``switch_to_high_mismatch`` and ``switch_to_low_mismatch`` took about
+   70 min of CPU, and a whole ``signoff run`` 36 min on 8 cores. Fix: those
+   rows judge the front end's share of the switch, timed from its ``start``
+   pin, so they run on ``switch_afe``. The rows of the specification stay on
+   ``romtia``.

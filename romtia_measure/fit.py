@@ -100,6 +100,10 @@ def bandwidth(frequencies, magnitudes):
     raise MeasureError("response never falls 3 dB")
 
 
+class Unsettled(MeasureError):
+    """A settling record that does not come to rest within its span."""
+
+
 def settling(times, values, edge, stop):
     """First-order time constant that settles within 5% as the record does.
 
@@ -115,13 +119,13 @@ def settling(times, values, edge, stop):
     final = mean_between(times, values, stop - 2e-9, stop)
     drift = interpolate(times, values, stop) - interpolate(times, values, stop - 2e-9)
     if abs(drift) > SETTLE_DRIFT * abs(final):
-        raise MeasureError("the record still moves at its end")
+        raise Unsettled("the record still moves at its end")
     ratio = abs(start - final) / (SETTLE_TOLERANCE * abs(final)) if final else 0
     if ratio <= 1:
         raise MeasureError("the step is inside the settling band")
     time, settled = settling_time(times, values, edge, final, SETTLE_TOLERANCE, stop - 2e-9)
     if not settled:
-        raise MeasureError("the record does not settle")
+        raise Unsettled("the record does not settle")
     if time <= 0:
         raise MeasureError("the record settles before the edge")
     return time / math.log(ratio), time
@@ -183,11 +187,22 @@ def fit(folder):
         "vcm_high", "offset_high_mv", "offset_low_mv", "iin_high"])
 
     # gain switch each way
+    # A record that does not settle leaves its time constant out, and the
+    # bench then counts no bit as right.
+    unsettled = []
+
+    def settle(name, *arguments):
+        try:
+            return settling(*arguments)
+        except Unsettled as error:
+            unsettled.append(f"{name}: {error}")
+            return None, None
+
     switch = read_table(folder / "char_switch.txt", ["vdd", "start", "zt_high", "zt_low"])
     times = switch["time"]
     edge = crossing(times, switch["start"], switch["vdd"][0] / 2, rising=True)
-    tau_to_high, settle_to_high = settling(times, switch["zt_high"], edge, times[-1])
-    tau_to_low, settle_to_low = settling(times, switch["zt_low"], edge, times[-1])
+    tau_to_high, settle_to_high = settle("switch to high gain", times, switch["zt_high"], edge, times[-1])
+    tau_to_low, settle_to_low = settle("switch to low gain", times, switch["zt_low"], edge, times[-1])
 
     # wake-up and the output level in power-down
     wake = read_table(folder / "char_wake.txt", ["vdd", "pd", "zt", "common"])
@@ -196,7 +211,7 @@ def fit(folder):
     up = crossing(times, wake["pd"], wake["vdd"][0] / 2, rising=False, after=down)
     if up - down < 4e-9:
         raise MeasureError("power-down window too short")
-    tau_wake, settle_wake = settling(times, wake["zt"], up, times[-1])
+    tau_wake, settle_wake = settle("wake-up", times, wake["zt"], up, times[-1])
     vout_pd = mean_between(times, wake["common"], up - 3e-9, up - 1e-9)
 
     return {
@@ -212,4 +227,5 @@ def fit(folder):
         "bw_high_hz": bw_high,
         "settle_to_high_s": settle_to_high, "settle_to_low_s": settle_to_low,
         "settle_wake_s": settle_wake,
+        "unsettled": unsettled,
     }

@@ -44,7 +44,7 @@ def transistor_deck(title, body, extra=(), header=None, netlist=None):
 
 
 def model_card(parameters):
-    text = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
+    text = " ".join(f"{name}={value:.6g}" for name, value in parameters.items() if value is not None)
     return f".model {MODEL_NAME} romtia_afe_va {text}"
 
 
@@ -111,19 +111,22 @@ def characterise(folder):
     return cpu, span, bits, eye
 
 
-def run_model(folder, parameters):
-    """The fitted model's bandwidth, its bits over the long sequence, its CPU seconds and span."""
+def model_bandwidth(folder, parameters):
+    """High-gain -3 dB frequency of the fitted model, from its own ac run."""
     simulate(folder, "model_ac", model_deck("romtia_afe model, ac at high gain",
                                             BODIES / "model_ac.spice", parameters))
     table = read_table(folder / "model_ac.txt", ["zt"])
-    bandwidth = fit.bandwidth(table["time"], table["zt"])
+    return fit.bandwidth(table["time"], table["zt"])
 
+
+def run_model(folder, parameters):
+    """The fitted model's bits over the long sequence, its CPU seconds and span."""
     pattern = write_pattern(folder, "model", held=True)
     cpu = simulate(folder, "model_bursts", model_deck(
         "romtia_afe model, 100 bursts", BODIES / "model_bursts.spice", parameters, [pattern]))
     span = patterns.sequence("model")[-1].end + 4e-9
     bits, eye, _ = decide(folder / "model_bursts.txt", "model")
-    return bandwidth, bits, eye, cpu, span
+    return bits, eye, cpu, span
 
 
 UNITS = {"zt_high": ("ohm", 1), "zt_low": ("ohm", 1), "fn_high": ("mhz", 1e-6),
@@ -149,10 +152,22 @@ def main(argv=None):
         transistor_cpu, transistor_span, transistor_bits, transistor_eye = characterise(folder)
         parameters, extra = fit.fit(folder)
         for name, value in parameters.items():
-            unit, scale = UNITS[name]
-            show(f"fit_{name}_{unit}".rstrip("_"), value * scale)
+            if value is not None:
+                unit, scale = UNITS[name]
+                show(f"fit_{name}_{unit}".rstrip("_"), value * scale)
+        bandwidth = model_bandwidth(folder, parameters)
+        show("transistor_bw_high_mhz", extra["bw_high_hz"] * 1e-6)
+        show("model_bw_high_mhz", bandwidth * 1e-6)
+        show("bw_error_pct", abs(bandwidth / extra["bw_high_hz"] - 1) * 100)
 
-        bandwidth, bits, eye, model_cpu, model_span = run_model(folder, parameters)
+        # a front end whose gain or wake-up does not settle has no model to run
+        if extra["unsettled"]:
+            for reason in extra["unsettled"]:
+                print(f"not settled within the record, {reason}", flush=True)
+            show("bits_ok", 0)
+            return 0
+
+        bits, eye, model_cpu, model_span = run_model(folder, parameters)
     except (MeasureError, SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -161,11 +176,8 @@ def main(argv=None):
     show("model_bursts_cpu_s", model_cpu)
     show("transistor_burst_bits_ok", transistor_bits)
     show("transistor_burst_eye_mv", transistor_eye * 1e3)
-    show("transistor_bw_high_mhz", extra["bw_high_hz"] * 1e-6)
-    show("model_bw_high_mhz", bandwidth * 1e-6)
     show("eye_min_mv", eye * 1e3)
     show("bits_ok", bits)
-    show("bw_error_pct", abs(bandwidth / extra["bw_high_hz"] - 1) * 100)
     show("cpu_ratio", (model_cpu / model_span) / (transistor_cpu / transistor_span))
     return 0
 

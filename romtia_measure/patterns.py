@@ -1,5 +1,7 @@
 """Burst patterns and their ngspice stimulus."""
 
+import math
+
 from dataclasses import dataclass, field
 
 BIT_TIME = 0.8e-9
@@ -10,6 +12,13 @@ FIRST_START = 6e-9
 START_WIDTH = 6e-9
 OPTICAL_EDGE = 100e-12
 DIGITAL_EDGE = 100e-12
+
+# the MAC's clock domain, for benches on romtia
+CLOCK_PERIOD = 8e-9
+CLOCK_FIRST_RISE = 2e-9
+LAUNCH_DELAY = 0.3e-9
+RESET_RELEASE = 1e-9
+CLOCKED_FIRST_START = 50e-9
 
 # photocurrent of a one and a zero
 LEVELS = {"weak": (10e-6, 1e-6), "strong": (300e-6, 30e-6)}
@@ -52,12 +61,22 @@ class Burst:
         return self.bit_start(len(self.bits))
 
 
-def schedule(kinds, seeds):
-    """Bursts back to back, each a start edge, 1010 preamble and PRBS7 payload."""
+def launch_time(earliest):
+    """First time at or after earliest that the MAC's flops launch a request."""
+    cycles = math.ceil((earliest - CLOCK_FIRST_RISE - LAUNCH_DELAY) / CLOCK_PERIOD - 1e-9)
+    return CLOCK_FIRST_RISE + max(cycles, 0) * CLOCK_PERIOD + LAUNCH_DELAY
+
+
+def schedule(kinds, seeds, clocked=False):
+    """Bursts back to back, each a start edge, 1010 preamble and PRBS7 payload.
+
+    With clocked, each start edge is launched by the MAC's clock, after the
+    logic has released power-down.
+    """
     if len(kinds) != len(seeds):
         raise ValueError("one seed per burst")
     bursts = []
-    start = FIRST_START
+    start = launch_time(CLOCKED_FIRST_START) if clocked else FIRST_START
     for kind, seed in zip(kinds, seeds):
         if kind not in LEVELS:
             raise ValueError(f"unknown burst kind {kind}")
@@ -65,6 +84,8 @@ def schedule(kinds, seeds):
         burst = Burst(kind, start, preamble + prbs7(seed, PAYLOAD_BITS))
         bursts.append(burst)
         start = burst.end + GUARD_TIME
+        if clocked:
+            start = launch_time(start)
     return bursts
 
 
@@ -100,10 +121,10 @@ def photocurrent_points(bursts):
     return points
 
 
-def start_points(bursts):
+def start_points(bursts, width=START_WIDTH):
     points = [(0.0, 0.0)]
     for burst in bursts:
-        rise, fall = burst.start, burst.start + START_WIDTH
+        rise, fall = burst.start, burst.start + width
         points += [(rise, 0.0), (rise + DIGITAL_EDGE, 1.0),
                    (fall, 1.0), (fall + DIGITAL_EDGE, 0.0)]
     return points
@@ -137,22 +158,34 @@ def initial_hold_share(bursts):
     return 1.0 - GAIN_SHARE[bursts[0].kind]
 
 
-def stimulus(bursts, name, held=False):
+def stimulus(bursts, name, held=False, clocked=False):
     """ngspice sources for a burst sequence; gain and start scale with {vdd}.
 
-    With held, vgain carries the held gain as the model takes it.
+    With held, vgain carries the held gain as the model takes it. With clocked,
+    the start edges are start_req of romtia, held for one clock cycle, and the
+    clock, reset and power-down request are added.
     """
     per_line = 8 if len(bursts) > 3 else None
     gain = held_gain_points(bursts) if held else vgain_points(bursts)
+    start = start_points(bursts, CLOCK_PERIOD) if clocked else start_points(bursts)
     lines = [
         f"* {name}: written by python3 -m romtia_measure.patterns, do not edit",
         f".param hold_start_share={initial_hold_share(bursts):g}",
         f".param stop_time={bursts[-1].end + 4e-9:.4e}",
         ".csparam stop_time={stop_time}",
         f"ipd 0 iin {_pwl(photocurrent_points(bursts), per_line=per_line)}",
-        f"vstart_source start_source 0 {_pwl(start_points(bursts), True, per_line)}",
+        f"vstart_source start_source 0 {_pwl(start, True, per_line)}",
         f"vgain_source vgain_source 0 {_pwl(gain, True, per_line)}",
     ]
+    if clocked:
+        high = CLOCK_PERIOD / 2 - DIGITAL_EDGE
+        reset = [(0.0, 0.0), (RESET_RELEASE, 0.0), (RESET_RELEASE + DIGITAL_EDGE, 1.0)]
+        lines += [
+            f"vclk_source clk_source 0 pulse(0 {{vdd}} {CLOCK_FIRST_RISE:.4e} {DIGITAL_EDGE:.4e} "
+            f"{DIGITAL_EDGE:.4e} {high:.4e} {CLOCK_PERIOD:.4e})",
+            f"vrst_source rst_source 0 {_pwl(reset, True)}",
+            "vpd_source pd_source 0 0",
+        ]
     return "\n".join(lines) + "\n"
 
 
@@ -160,6 +193,8 @@ SEQUENCES = {
     "burst": (["weak", "strong"], [0x7F, 0x35]),
     "burst_long": (["weak", "strong", "weak"], [0x7F, 0x35, 0x4B]),
 }
+# sequences run on romtia, started by start_req from the MAC's clock domain
+CLOCKED = {"burst", "burst_long"}
 
 
 # the model's run: 100 bursts, strong first, seeds stepped through the PRBS7 states
@@ -173,7 +208,7 @@ SEQUENCES["single"] = (["weak"], [0x2A])
 
 def sequence(name):
     kinds, seeds = SEQUENCES[name]
-    return schedule(kinds, seeds)
+    return schedule(kinds, seeds, clocked=name in CLOCKED)
 
 
 def main(argv=None):
@@ -186,7 +221,7 @@ def main(argv=None):
     folder = Path(argv[0])
     folder.mkdir(parents=True, exist_ok=True)
     for name in SEQUENCES:
-        (folder / f"{name}.spice").write_text(stimulus(sequence(name), name))
+        (folder / f"{name}.spice").write_text(stimulus(sequence(name), name, clocked=name in CLOCKED))
     return 0
 
 

@@ -17,20 +17,29 @@ def _edge(table, pin, rising):
 
 
 def switch(folder):
-    """Start edge to transimpedance within 5%, to high gain and to low gain."""
-    columns = ["vdd", "start_high", "start_low", "zt_high", "zt_low"]
+    """Request edge to transimpedance within 5%, to high gain and to low gain.
+
+    The same settling is also timed from the start edge that the logic passes
+    to the front end, and the start path is the delay between the two edges.
+    """
+    columns = ["vdd", "request_high", "request_low", "start_high", "start_low", "zt_high", "zt_low"]
     table = read_table(Path(folder) / "switch.txt", columns)
     times = table["time"]
     stop = times[-1]
     figures = {}
+    delays = []
     for gain in ("high", "low"):
-        edge = _edge(table, f"start_{gain}", rising=True)
+        request = _edge(table, f"request_{gain}", rising=True)
+        start = crossing(times, table[f"start_{gain}"], table["vdd"][0] / 2, rising=True, after=request)
         final = mean_between(times, table[f"zt_{gain}"], stop - 2e-9, stop)
-        settle, settled = settling_time(times, table[f"zt_{gain}"], edge, final,
+        settle, settled = settling_time(times, table[f"zt_{gain}"], request, final,
                                         SETTLE_TOLERANCE, stop - 2e-9)
         figures[f"settle_{gain}_ns"] = settle * 1e9
+        figures[f"settle_{gain}_from_start_ns"] = (settle - (start - request)) * 1e9
         figures[f"settled_{gain}"] = int(settled)
         figures[f"zt_{gain}_final_ohm"] = final
+        delays.append(start - request)
+    figures["start_path_ns"] = max(delays) * 1e9
     return figures
 
 
@@ -82,13 +91,16 @@ def droop(folder):
 
 def burst(folder, name):
     """Payload bits decided right, and the prepared and held gain at each start edge."""
-    table = read_table(Path(folder) / "bursts.txt", ["vdd", "diff", "prep", "hold"])
+    clocked = name in patterns.CLOCKED
+    columns = ["vdd", "diff", "prep", "hold"] + (["ready"] if clocked else [])
+    table = read_table(Path(folder) / "bursts.txt", columns)
     times = table["time"]
     vdd = table["vdd"][0]
     bursts = patterns.sequence(name)
     figures = {}
     total = 0
     prep_errors, hold_errors = [], []
+    early = 0
     for number, item in enumerate(bursts, start=1):
         right, opening = slicer.decide(times, table["diff"], item)
         total += right
@@ -97,6 +109,8 @@ def burst(folder, name):
         hold = interpolate(times, table["hold"], item.start + 3e-9)
         prep_errors.append(abs(prep - target) / vdd * 100)
         hold_errors.append(abs(hold - target) / vdd * 100)
+        if clocked and interpolate(times, table["ready"], item.start) < vdd / 2:
+            early += 1
         figures[f"burst{number}_bits_ok"] = right
         figures[f"burst{number}_eye_mv"] = opening * 1e3
         figures[f"burst{number}_prep_v"] = prep
@@ -104,6 +118,8 @@ def burst(folder, name):
     figures["bits_ok"] = total
     figures["prep_error_pct"] = max(prep_errors)
     figures["hold_error_pct"] = max(hold_errors)
+    if clocked:
+        figures["starts_before_ready"] = early
     return figures
 
 

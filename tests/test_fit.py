@@ -108,7 +108,7 @@ def test_settling_refuses_unsettled_or_flat():
     with pytest.raises(MeasureError):
         fit.settling(times, [100.0] * len(times), 5e-9, times[-1])
     ramp = [t * 1e11 for t in times]
-    with pytest.raises(MeasureError):
+    with pytest.raises(fit.Unsettled):
         fit.settling(times, ramp, 5e-9, times[-1])
     with pytest.raises(MeasureError):
         fit.settling(times, exponential(times, 5e-9, 0, 1, 1e-9), 1e-9, times[-1])
@@ -184,6 +184,30 @@ def test_fit_from_records(tmp_path):
     assert parameters["offset_low"] == pytest.approx(-1.5e-3)
     assert parameters["vout_pd"] == pytest.approx(0.79)
     assert extra["bw_high_hz"] > 800e6
+
+
+def test_fit_notes_a_switch_that_does_not_settle(tmp_path):
+    write_records(tmp_path)
+    path = tmp_path / "char_switch.txt"
+    lines = path.read_text().splitlines()
+    rows = [lines[0]]
+    for line in lines[1:]:
+        fields = line.split()
+        t = float(fields[0])
+        # low gain rings on to the record's end
+        if t > 4e-9:
+            fields[4] = f"{123.0 * (1 + 0.2 * math.sin(t * 2e9)):.9e}"
+        rows.append(" ".join(fields))
+    path.write_text("\n".join(rows) + "\n")
+    parameters, extra = fit.fit(tmp_path)
+    assert parameters["tau_to_low"] is None
+    assert parameters["tau_to_high"] == pytest.approx(0.4e-9, rel=0.02)
+    assert len(extra["unsettled"]) == 1 and "low gain" in extra["unsettled"][0]
+
+
+def test_fit_from_records_settles(tmp_path):
+    write_records(tmp_path)
+    assert fit.fit(tmp_path)[1]["unsettled"] == []
 
 
 @pytest.mark.parametrize("name", ["char_ac.txt", "char_ac.log", "char_switch.txt", "char_wake.txt"])

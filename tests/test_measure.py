@@ -169,7 +169,8 @@ def test_slicer_inverted_output_fails():
 
 # bench posts
 
-def test_post_burst(tmp_path):
+@pytest.mark.parametrize("ready_rise, early", [(40e-9, 0), (100e-9, 1)])
+def test_post_burst(tmp_path, ready_rise, early):
     bursts = patterns.sequence("burst")
     times, diff = eye_signal(bursts, 0.5e-9, 0.02)
     rows = []
@@ -177,30 +178,54 @@ def test_post_burst(tmp_path):
         # prep follows vgain exactly, hold reaches it 1 ns after each edge
         prep = VDD * patterns.GAIN_SHARE[bursts[1].kind] if t > bursts[0].payload_start else 0.0
         hold = VDD if t < bursts[0].start + 1e-9 else (0.0 if t < bursts[1].start + 1e-9 else VDD)
-        rows.append((t, VDD, value, prep, hold))
-    write_table(tmp_path / "bursts.txt", ["vdd", "diff", "prep", "hold"], rows)
+        ready = VDD if t > ready_rise else 0.0
+        rows.append((t, VDD, value, prep, hold, ready))
+    write_table(tmp_path / "bursts.txt", ["vdd", "diff", "prep", "hold", "ready"], rows)
     figures = post.burst(tmp_path, "burst")
     assert figures["bits_ok"] == 254
     assert figures["prep_error_pct"] == pytest.approx(0.0, abs=1e-9)
     assert figures["hold_error_pct"] == pytest.approx(0.0, abs=1e-9)
     assert figures["burst1_prep_v"] == pytest.approx(0.0)
     assert figures["burst2_prep_v"] == pytest.approx(VDD)
+    assert figures["starts_before_ready"] == early
+
+
+def test_clocked_starts_follow_the_clock():
+    bursts = patterns.sequence("burst_long")
+    for burst in bursts:
+        cycles = (burst.start - patterns.CLOCK_FIRST_RISE - patterns.LAUNCH_DELAY) / patterns.CLOCK_PERIOD
+        assert cycles == pytest.approx(round(cycles), abs=1e-6)
+    assert bursts[0].start >= patterns.CLOCKED_FIRST_START
+    for earlier, later in zip(bursts, bursts[1:]):
+        assert later.start - earlier.end >= patterns.GUARD_TIME
+    text = patterns.stimulus(bursts, "burst_long", clocked=True)
+    assert "vclk_source clk_source 0 pulse(0 {vdd} 2.0000e-09" in text
+    assert "vrst_source" in text and "vpd_source" in text
 
 
 @pytest.mark.parametrize("rise, stop", [(5e-9, 40e-9), (85e-9, 120e-9)])
-def test_post_switch(tmp_path, rise, stop):
+@pytest.mark.parametrize("delay_high, delay_low", [(0.2e-9, 0.3e-9), (0.3e-9, 0.2e-9)])
+def test_post_switch(tmp_path, rise, stop, delay_high, delay_low):
     times = grid(stop, 5e-12)
-    edge = rise + 50e-12
+    request = rise + 50e-12
     rows = []
     for t in times:
-        start = VDD if t > edge else 0.0
-        high = exponential(t, edge, 300.0, 3500.0, 0.4e-9)
-        low = exponential(t, edge, 3500.0, 250.0, 0.8e-9)
-        rows.append((t, VDD, start, start, high, low))
-    write_table(tmp_path / "switch.txt", ["vdd", "start_high", "start_low", "zt_high", "zt_low"], rows)
+        level = VDD if t > request else 0.0
+        start_high = VDD if t > request + delay_high else 0.0
+        start_low = VDD if t > request + delay_low else 0.0
+        high = exponential(t, request + delay_high, 300.0, 3500.0, 0.4e-9)
+        low = exponential(t, request + delay_low, 3500.0, 250.0, 0.8e-9)
+        rows.append((t, VDD, level, level, start_high, start_low, high, low))
+    columns = ["vdd", "request_high", "request_low", "start_high", "start_low", "zt_high", "zt_low"]
+    write_table(tmp_path / "switch.txt", columns, rows)
     figures = post.switch(tmp_path)
-    assert figures["settle_high_ns"] == pytest.approx(0.4 * math.log(3200 / 175), rel=0.03)
-    assert figures["settle_low_ns"] == pytest.approx(0.8 * math.log(3250 / 12.5), rel=0.03)
+    high = 0.4 * math.log(3200 / 175)
+    low = 0.8 * math.log(3250 / 12.5)
+    assert figures["settle_high_from_start_ns"] == pytest.approx(high, rel=0.03)
+    assert figures["settle_low_from_start_ns"] == pytest.approx(low, rel=0.03)
+    assert figures["settle_high_ns"] == pytest.approx(high + delay_high * 1e9, rel=0.03)
+    assert figures["settle_low_ns"] == pytest.approx(low + delay_low * 1e9, rel=0.03)
+    assert figures["start_path_ns"] == pytest.approx(0.3, abs=0.01)
     assert figures["zt_high_final_ohm"] == pytest.approx(3500, rel=1e-3)
 
 
