@@ -185,8 +185,8 @@ Timing
 Characteristics
 ---------------
 
-Every figure comes from ``signoff run signoff/romtia.toml`` unless the
-source names another run. "Worst" is over the five corners of process, supply
+Every figure comes from ``signoff run signoff/romtia.toml`` in the CI run of
+this release. "Worst" is over the five corners of process, supply
 (1.08 V to 1.32 V) and temperature (-40 C to 85 C), or over the mismatch
 samples where the row says so. ``tia_core`` is simulated from its extracted
 layout (Magic, capacitance only), the other cells from their schematics with
@@ -244,14 +244,14 @@ notes.
      - extracted ``tia_core`` (``noise``)
    * - ``start_req`` to 5% of final, to high gain
      - at most 3
-     - 1.312
-     - 2.030 (slow_cold)
+     - 1.316
+     - 2.031 (slow_cold)
      - ns
      - extracted ``tia_core``, logic as gates (``switch``)
    * - ``start_req`` to 5% of final, to low gain
      - at most 3
      - 1.580
-     - 2.534 (slow_cold)
+     - 2.535 (slow_cold)
      - ns
      - extracted ``tia_core``, logic as gates (``switch``)
    * - ``start_req`` to ``start`` (logic's start gate)
@@ -265,13 +265,13 @@ notes.
      - 
      - 1.72 (sample 10)
      - ns
-     - extracted ``tia_core`` (``switch_afe``, ``signoff sim``)
+     - extracted ``tia_core`` (``switch_afe``)
    * - ``start`` to 5% of final, to low gain, 10 mismatch samples at slow_cold
      - at most 2.5 (own)
      - 
      - 2.20 (sample 6)
      - ns
-     - extracted ``tia_core`` (``switch_afe``, ``signoff sim``)
+     - extracted ``tia_core`` (``switch_afe``)
    * - Wake-up after 1 us of power-down, high gain held
      - at most 30
      - 12.75

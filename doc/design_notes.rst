@@ -584,4 +584,6 @@ Bench             Simulated                             CPU (s)
 The first whole ``signoff run signoff/romtia.toml`` with the logic and the
 model took 36 min on 8 cores and 192 min of CPU, 70 min of it in the ten
 mismatch samples of the switch on ``romtia``. Those rows now run on
-``switch_afe`` (see the failures).
+``switch_afe`` (see the failures). With that, ``.ci/run`` on a fresh clone of
+this release took 1529 s in all, of which ``signoff run
+signoff/romtia.toml`` spent 921 s on its rows and 307 s on its three faults.

@@ -93,7 +93,7 @@ kept here with the test or run that covers it.
      - ``start_req`` passes one AND gate whose enable changes on falling
        clock edges, and ``pd`` is a register on the falling edge. Start is
        blocked only in power-down.
-     - ``switch`` on ``romtia`` is timed from ``start_req`` (at most 2.53 ns,
+     - ``switch`` on ``romtia`` is timed from ``start_req`` (at most 2.54 ns,
        slow_cold), our row ``start_path`` holds the gate's delay to 0.5 ns
        (0.21 ns at slow_cold), and the ``logic`` bench puts ``start_req``
        edges before, at and after the enable changes.

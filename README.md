@@ -30,12 +30,11 @@ and the failures met on the way in [doc/failures.rst](doc/failures.rst).
 
 ## Results
 
-Every figure below comes from `signoff run signoff/romtia.toml` over the five
-corners (typical; ss at 1.08 V and -40 C or 85 C; ff at 1.32 V and -40 C or
-85 C), with the mismatch runs (30 samples at typical and at fast_cold, 10 at
-slow_cold). The two switch mismatch rows come from `signoff sim
-signoff/romtia.toml switch_afe --corner slow_cold`, run after the bench moved
-there, and CI runs them with the rest. `tia_core` is drawn and every bench
+Every figure below comes from `signoff run signoff/romtia.toml` in the CI run
+of this release (`.ci/run` on a fresh clone), over the five corners (typical;
+ss at 1.08 V and -40 C or 85 C; ff at 1.32 V and -40 C or 85 C), with the
+mismatch runs (30 samples at typical and at fast_cold, 10 at slow_cold).
+`tia_core` is drawn and every bench
 simulates its extraction (Magic, capacitance only); the other cells are
 schematics with the estimated wiring between blocks. So "extracted" in the
 column "from" is meant in the specification's sense for the rows it asks
@@ -56,8 +55,8 @@ checks of the review's faults and of its budgets.
 | `stability_high` | at most 1 dB | 0.304 | slow_cold | extracted | met (binding) |
 | `stability_low` | at most 1 dB | 0.000144 | slow_cold | extracted | met (binding) |
 | `noise_high` | at most 250 nA | 188.2 | slow_hot | extracted | met (binding) |
-| `switch_to_high`* | at most 3 ns | 2.030 | slow_cold | extracted | met (binding) |
-| `switch_to_low`* | at most 3 ns | 2.534 | slow_cold | extracted | met (binding) |
+| `switch_to_high`* | at most 3 ns | 2.031 | slow_cold | extracted | met (binding) |
+| `switch_to_low`* | at most 3 ns | 2.535 | slow_cold | extracted | met (binding) |
 | `wake_high` | at most 30 ns | 16.32 | slow_cold | extracted | met (binding) |
 | `wake_low` | at most 30 ns | 17.91 | slow_cold | extracted | met (binding) |
 | `startup` | at most 20 ns | 15.92 | slow_cold | extracted | met (binding) |
@@ -84,7 +83,7 @@ checks of the review's faults and of its budgets.
 | `psrr_mismatch_fast_cold` | at most 0.1 V/V | 0.0317 | fast_cold sample 3 | extracted | met (own) |
 | `switch_agrees_ac` | at most 2 % | 5.763 | slow_cold (also 2.24 at slow_hot) | extracted | missed (own), out of reach after three attempts |
 | `switch_budget_high`* | at most 2.5 ns | 1.825 | slow_cold | extracted | met (own) |
-| `switch_budget_low`* | at most 2.5 ns | 2.329 | slow_cold | extracted | met (own) |
+| `switch_budget_low`* | at most 2.5 ns | 2.330 | slow_cold | extracted | met (own) |
 | `start_path`* | at most 0.5 ns | 0.206 | slow_cold | extracted | met (own) |
 | `switch_to_high_mismatch` | at most 2.5 ns | 1.721 | slow_cold sample 10 | extracted | met (own) |
 | `switch_to_low_mismatch` | at most 2.5 ns | 2.196 | slow_cold sample 6 | extracted | met (own) |
