@@ -390,7 +390,8 @@ burst's payload, which leaves at least 102 ns.
 after power-on. Bursts that start before it have an undefined gain.
 
 **Output common mode and offset.** The output common mode is 0.28 V to 0.50 V
-over the corners, dark. With no light ``outp - outn`` is within a few
+over the corners, dark (the ``model`` bench's operating points, extracted
+``tia_core``). With no light ``outp - outn`` is within a few
 microvolts of zero on the nominal devices, and mismatch leaves a dark offset
 of up to 12.0 mV (worst of 10 samples at slow_cold). The slicer must accept
 at least 20 mV of offset at its input.
@@ -416,8 +417,9 @@ wake-up time constants, the output common mode and offset) are fitted to the
 transistors by the ``model`` bench at each corner, and its defaults are the
 typical fit. Its high-gain bandwidth agrees with the transistors' within
 0.6% at every corner, and it decides all 12,700 payload bits of 100
-alternating strong and weak bursts at every corner, at about 1.4% of the
-transistors' CPU time per simulated nanosecond. Against 100 bursts on the
+alternating strong and weak bursts at every corner, at 1.2% to 1.5% of
+the transistors' CPU time per simulated nanosecond (``model`` bench in
+``signoff run``). Against 100 bursts on the
 transistors at typical (``make model-check``) every bit decision agreed; the
 model's eye is within 1% on weak bursts and 9% smaller on strong ones, whose
 low gain is not linear on the transistors.

@@ -510,7 +510,9 @@ kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, and OpenSTA reads
 the routed result one corner at a time with a 5% derate. The input delays are
 0.2 ns to 2.0 ns after the rising clock edge, the output delay 1 ns, and the
 loads 30 fF on ``start``, 350 fF on ``pd`` (the power-down headers' gates in
-``tia_core``) and 10 fF on ``ready``. The flow takes 44 s on two threads.
+``tia_core``) and 10 fF on ``ready``. The flow takes 44 s on two threads
+(``signoff sim signoff/romtia.toml flow``). The figures below come from the
+``flow`` bench in ``signoff run signoff/romtia.toml``.
 
 ==========================  ==========
 Figure (``flow`` bench)     Value
@@ -537,7 +539,8 @@ at 1 ns, and the first burst starts at 50.3 ns, after ``ready``. The switch
 rows are timed from ``start_req``, and our rows ``switch_budget_*`` time the
 same settling from ``start``.
 
-``pd_start`` runs ``romtia`` at typical for 1.18 us. A first request moves low
+``pd_start`` runs ``romtia`` at typical for 1.18 us (figures from ``signoff
+run signoff/romtia.toml``, ``tia_core`` extracted, the logic as gates). A first request moves low
 gain onto the hold node, high gain is then prepared on ``vgain``, ``pd_req``
 is high for 1 us, and ``start_req`` rises 300 ns into the power-down and stays
 high through the wake-up. The hold node ends within 0.001% of vdd of where it

@@ -264,7 +264,7 @@ kept here with the test or run that covers it.
      - ``model`` compares CPU time per simulated nanosecond with one short
        transistor burst. The 100-burst transistor record is the make target
        ``model-check``, outside CI.
-     - ``model`` prints the CPU ratio (about 0.012 at every corner). The
+     - ``model`` prints the CPU ratio (0.012 to 0.015 over the corners). The
        CPU time of each bench is in the design notes, and CI prints its total
        time. ``make model-check`` at typical took 30 min of CPU.
    * - D5

@@ -311,6 +311,13 @@ Planted model fault that stopped the fit
 Top level (romtia)
 ------------------
 
+Clock through x in the logic bench
+   The logic bench first bridged its analog signals to logic with two
+   thresholds. A falling clock then passed through x on its way from 1 to 0,
+   which Verilog takes as two falling edges, so the falling-edge registers of
+   ``wake_seq`` stepped twice a cycle. Fix: the input bridge has one
+   threshold at half the supply.
+
 Small-signal check through the logic
    On ``romtia`` the switch bench's small-signal check of the final low gain
    took its operating point from the logic, in which nothing holds ``pd``

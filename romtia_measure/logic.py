@@ -443,7 +443,7 @@ rpd pd_drive pd 100
 rstart start_drive start 100
 
 * front end
-ipd iin 0 dc {photocurrent}
+ipd 0 iin dc {photocurrent}
 cpd iin 0 0.5p
 vvgain vgain_source 0 0
 rvgain vgain_source vgain 200
