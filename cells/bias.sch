@@ -55,8 +55,9 @@ C {lab_pin.sym} -40 -160 0 0 {name=l2 lab=pd}
 N 0 -160 160 -160 {lab=pd}
 N 0 -160 0 100 {lab=pd}
 N 0 100 20 100 {lab=pd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 180 -160 0 0 {name=MP3 l=3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {weak pull-up, a few uA} 260 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 -160 0 0 {name=MP3 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pull-up, well under
+MN4's sink at fast_hot} 260 -280 0 0 0.2 0.2 {}
 N 200 -320 200 -220 {lab=vdd}
 N 200 -220 200 -190 {lab=vdd}
 N 200 -160 240 -160 {lab=vdd}
@@ -141,7 +142,7 @@ N 700 100 740 100 {lab=vss}
 N 740 100 740 320 {lab=vss}
 N 700 130 700 170 {lab=nr}
 C {lab_wire.sym} 700 150 0 0 {name=l4 lab=nr}
-C {sg13g2_pr/rppd.sym} 700 200 0 0 {name=R1 w=1e-6 l=11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 200 0 0 {name=R1 w=1e-6 l=11e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=2.9k}
 T {gm reference, 34 uA} 540 280 0 0 0.2 0.2 {}
 N 700 230 700 320 {lab=vss}
 N 700 -40 900 -40 {lab=pbias}

@@ -15,10 +15,10 @@ N -200 -320 160 -320 {lab=vdd}
 N 160 -320 560 -320 {lab=vdd}
 N 160 -320 160 -270 {lab=vdd}
 N 560 -320 560 -270 {lab=vdd}
-C {sg13g2_pr/rppd.sym} 160 -240 0 0 {name=R1 w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 560 -240 0 0 {name=R2 w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 160 -240 0 0 {name=R1 w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=2.0k}
+C {sg13g2_pr/rppd.sym} 560 -240 0 0 {name=R2 w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=2.0k}
 T {as R1} 480 -260 0 0 0.2 0.2 {}
-T {1.9 kOhm,
+T {2.0 kOhm,
 gm RL = 2.9} 40 -260 0 0 0.2 0.2 {}
 N 160 -210 160 -160 {lab=outp}
 N 160 -160 160 -90 {lab=outp}
@@ -28,7 +28,7 @@ N 560 -120 560 -90 {lab=outn}
 N 560 -120 800 -120 {lab=outn}
 N -200 -60 120 -60 {lab=inp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 140 -60 0 0 {name=M1 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MN1's current density,
+T {current density of the bias cell's MN1,
 width sets Cin against gm} -180 -130 0 0 0.2 0.2 {}
 N 160 -60 200 -60 {lab=vss}
 N 200 -60 200 240 {lab=vss}
@@ -47,7 +47,7 @@ N 360 40 360 90 {lab=tail}
 C {lab_wire.sym} 460 40 0 0 {name=l1 lab=tail}
 N -200 120 320 120 {lab=nbias}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 120 0 0 {name=M3 l=0.5u w=10u ng=2 m=8 model=sg13_lv_nmos spiceprefix=X}
-T {tail, 8 copies of MN1} 420 140 0 0 0.2 0.2 {}
+T {tail, 8 copies of the bias cell's MN1} 420 140 0 0 0.2 0.2 {}
 N 360 120 400 120 {lab=vss}
 N 400 120 400 180 {lab=vss}
 N 400 180 360 180 {lab=vss}

@@ -239,7 +239,7 @@ N -500 720 -220 720 {lab=vdd}
 N -220 720 80 720 {lab=vdd}
 N 80 720 380 720 {lab=vdd}
 C {lab_pin.sym} -500 720 0 0 {name=l14 lab=vdd}
-C {sg13g2_pr/rppd.sym} -560 800 0 0 {name=R1 w=1e-6 l=15.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -560 800 0 0 {name=R1 w=1e-6 l=15.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=4.0k}
 T {4 kOhm, sets
 the pulse width} -700 760 0 0 0.2 0.2 {}
 N -560 830 -560 1000 {lab=dly_rc}

@@ -8,7 +8,7 @@ C {ipin.sym} -200 0 0 0 {name=p1 lab=vgain}
 C {opin.sym} 400 0 0 0 {name=p2 lab=prep}
 C {iopin.sym} -200 200 0 1 {name=p3 lab=vss}
 N -200 0 -30 0 {lab=vgain}
-C {sg13g2_pr/rppd.sym} 0 0 3 0 {name=R1 w=2e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 3 0 {name=R1 w=2e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=500}
 T {500 Ohm, 14 ns with
 the 200 Ohm source} -40 -140 0 0 0.2 0.2 {}
 N 30 0 200 0 {lab=prep}

@@ -8,7 +8,7 @@ xfilter vdd vtia vss supply_filter
 xtia iin tia_out tia_ref prep pulse pulse_b pd vtia vdd vss tia_core
 xpair tia_out tia_ref pair_p pair_n nbias vdd vss diffpair
 xfollow pair_p pair_n outp outn nbias vdd vss followers
-xbias pd nbias pbias vdd vss bias
+xbias pd nbias pbias vtia vss bias
 
 * estimated wire loads between the blocks
 * tia_core is drawn and extracted, so its own wiring is in its netlist. The
