@@ -51,7 +51,9 @@ pytest:
 signoff: build
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
+	  started=$$(date +%s); \
 	  signoff run $$config || exit 1; \
+	  echo "== $$config took $$(( $$(date +%s) - started )) s"; \
 	done
 
 # block benches used while sizing: make blocks CORNER=slow_cold

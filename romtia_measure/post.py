@@ -1,6 +1,7 @@
 """Figures that the benches' decks leave to Python, from their wrdata records."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -89,8 +90,31 @@ def droop(folder):
             "droop_high_mv": changes["high"], "droop_low_mv": changes["low"]}
 
 
+def printed_figure(folder, name):
+    """A figure that the deck echoed into its log as 'name = value', exactly once."""
+    path = Path(folder) / "run.log"
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", path.read_text(errors="replace"), re.M)
+    if len(found) != 1:
+        raise MeasureError(f"{path}: {len(found)} lines of {name}, expected one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasureError(f"{path}: {name} = {found[0]} is not a number") from None
+    if not value > 0:
+        raise MeasureError(f"{path}: {name} = {found[0]} is not positive")
+    return value
+
+
 def burst(folder, name):
-    """Payload bits decided right, and the prepared and held gain at each start edge."""
+    """Payload bits decided right, the payload eyes against the output noise, and the
+    prepared and held gain at each start edge.
+
+    The deck echoes the rms output noise at each gain (noise_high_mv, noise_low_mv).
+    The weak bursts' eye is held against the high-gain noise and the strong bursts'
+    against the low-gain noise.
+    """
     clocked = name in patterns.CLOCKED
     columns = ["vdd", "diff", "prep", "hold"] + (["ready"] if clocked else [])
     table = read_table(Path(folder) / "bursts.txt", columns)
@@ -101,8 +125,10 @@ def burst(folder, name):
     total = 0
     prep_errors, hold_errors = [], []
     early = 0
+    eyes = {"weak": [], "strong": []}
     for number, item in enumerate(bursts, start=1):
         right, opening = slicer.decide(times, table["diff"], item)
+        eyes[item.kind].append(slicer.payload_eye(times, table["diff"], item))
         total += right
         target = patterns.GAIN_SHARE[item.kind] * vdd
         prep = interpolate(times, table["prep"], item.start)
@@ -116,6 +142,12 @@ def burst(folder, name):
         figures[f"burst{number}_prep_v"] = prep
         figures[f"burst{number}_hold_v"] = hold
     figures["bits_ok"] = total
+    noise = {"weak": printed_figure(folder, "noise_high_mv") * 1e-3,
+             "strong": printed_figure(folder, "noise_low_mv") * 1e-3}
+    for kind in ("weak", "strong"):
+        eye = min(eyes[kind])
+        figures[f"eye_{kind}_mv"] = eye * 1e3
+        figures[f"eye_{kind}_over_noise"] = eye / noise[kind]
     figures["prep_error_pct"] = max(prep_errors)
     figures["hold_error_pct"] = max(hold_errors)
     if clocked:

@@ -47,6 +47,16 @@ def learn(times, values, burst):
     return phase, threshold, opening
 
 
+def payload_eye(times, values, burst):
+    """Vertical eye of the payload at the slicer's phase: lowest one less highest zero."""
+    phase, _, _ = learn(times, values, burst)
+    indices = range(PREAMBLE_BITS, len(burst.bits))
+    samples = _samples(times, values, burst, indices, phase)
+    ones = [v for k, v in zip(indices, samples) if burst.bits[k]]
+    zeros = [v for k, v in zip(indices, samples) if not burst.bits[k]]
+    return min(ones) - max(zeros)
+
+
 def decide(times, values, burst):
     """Payload bits decided right, and the preamble eye opening."""
     phase, threshold, opening = learn(times, values, burst)

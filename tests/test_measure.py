@@ -123,17 +123,22 @@ def test_schedule_and_gain_sequence():
 # slicer
 
 def eye_signal(bursts, latency, swing, polarity=1, flips=()):
-    """Differential output: the bit pattern delayed, with a short ramp."""
+    """Differential output: the bit pattern delayed, with a short ramp.
+
+    swing is one value for every burst, or a list with one for each burst.
+    """
+    swings = swing if isinstance(swing, list) else [swing] * len(bursts)
     levels = []
-    for burst in bursts:
+    for number, burst in enumerate(bursts):
         for index, bit in enumerate(burst.bits):
-            if (bursts.index(burst), index) in flips:
+            if (number, index) in flips:
                 bit = 1 - bit
-            levels.append((burst.bit_start(index) + latency, polarity * swing * (1 if bit else -1)))
+            levels.append((burst.bit_start(index) + latency,
+                           polarity * swings[number] * (1 if bit else -1)))
     times = grid(bursts[-1].end + 4e-9, 20e-12)
     values = []
     for t in times:
-        value = -polarity * swing
+        value = -polarity * swings[0]
         for start, level in levels:
             if start <= t:
                 value = level
@@ -167,12 +172,27 @@ def test_slicer_inverted_output_fails():
     assert slicer.decide(times, values, bursts[0])[0] < 100
 
 
+def test_payload_eye_is_the_vertical_opening():
+    bursts = patterns.sequence("burst")
+    times, values = eye_signal(bursts, 0.7e-9, [0.01, 0.03])
+    assert slicer.payload_eye(times, values, bursts[0]) == pytest.approx(0.02, rel=0.01)
+    assert slicer.payload_eye(times, values, bursts[1]) == pytest.approx(0.06, rel=0.01)
+
+
+def test_payload_eye_closes_on_a_wrong_bit():
+    bursts = patterns.sequence("burst")
+    times, values = eye_signal(bursts, 0.7e-9, 0.01, flips={(0, 40)})
+    # the wrong bit sits at the other level, so the lowest one meets the highest zero
+    assert slicer.payload_eye(times, values, bursts[0]) == pytest.approx(0.0, abs=1e-4)
+    assert slicer.payload_eye(times, values, bursts[1]) == pytest.approx(0.02, rel=0.01)
+
+
 # bench posts
 
 @pytest.mark.parametrize("ready_rise, early", [(40e-9, 0), (100e-9, 1)])
 def test_post_burst(tmp_path, ready_rise, early):
     bursts = patterns.sequence("burst")
-    times, diff = eye_signal(bursts, 0.5e-9, 0.02)
+    times, diff = eye_signal(bursts, 0.5e-9, [0.02, 0.03])
     rows = []
     for t, value in zip(times, diff):
         # prep follows vgain exactly, hold reaches it 1 ns after each edge
@@ -181,6 +201,7 @@ def test_post_burst(tmp_path, ready_rise, early):
         ready = VDD if t > ready_rise else 0.0
         rows.append((t, VDD, value, prep, hold, ready))
     write_table(tmp_path / "bursts.txt", ["vdd", "diff", "prep", "hold", "ready"], rows)
+    write_noise_log(tmp_path, 0.5, 0.25)
     figures = post.burst(tmp_path, "burst")
     assert figures["bits_ok"] == 254
     assert figures["prep_error_pct"] == pytest.approx(0.0, abs=1e-9)
@@ -188,6 +209,31 @@ def test_post_burst(tmp_path, ready_rise, early):
     assert figures["burst1_prep_v"] == pytest.approx(0.0)
     assert figures["burst2_prep_v"] == pytest.approx(VDD)
     assert figures["starts_before_ready"] == early
+    # the weak burst against the high-gain noise, the strong one against the low-gain noise
+    assert figures["eye_weak_mv"] == pytest.approx(40, rel=0.01)
+    assert figures["eye_strong_mv"] == pytest.approx(60, rel=0.01)
+    assert figures["eye_weak_over_noise"] == pytest.approx(80, rel=0.01)
+    assert figures["eye_strong_over_noise"] == pytest.approx(240, rel=0.01)
+
+
+def write_noise_log(folder, high_mv, low_mv, extra=""):
+    (folder / "run.log").write_text(
+        f"Circuit: romtia\nnoise_high_mv = {high_mv}\n{extra}noise_low_mv = {low_mv}\nNote: done\n")
+
+
+@pytest.mark.parametrize("log", [
+    None,
+    "noise_high_mv = 0.5\n",
+    "noise_high_mv = 0.5\nnoise_low_mv = 0.25\nnoise_low_mv = 0.3\n",
+    "noise_high_mv = 0.5\nnoise_low_mv = nan\n",
+    "noise_high_mv = 0.5\nnoise_low_mv = \n",
+    "noise_high_mv = 0.5\nnoise_low_mv = -0.25\n",
+])
+def test_post_burst_needs_both_noise_figures(tmp_path, log):
+    if log is not None:
+        (tmp_path / "run.log").write_text(log)
+    with pytest.raises(MeasureError):
+        post.printed_figure(tmp_path, "noise_high_mv") and post.printed_figure(tmp_path, "noise_low_mv")
 
 
 def test_clocked_starts_follow_the_clock():
