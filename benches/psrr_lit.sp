@@ -2,13 +2,15 @@
 .include $ROOT/netlist/romtia_afe.spice
 .include $ROOT/benches/fixture.spice
 
-.param supply_ac=0
-.csparam supply={vdd}
+.param ripple=20m
+.csparam ripple={ripple} supply={vdd}
 .option method=gear reltol=1e-4
 
-* high gain prepared on vgain at the operating point, moved onto the hold node
-* by a start edge at 2 ns, with the weak burst's 10 uA steady
-vsupply vdd 0 dc {vdd} ac {supply_ac}
+* 100 MHz on vdd throughout. High gain is prepared on vgain at the operating
+* point and moved onto the hold node by a start edge at 2 ns, with the weak
+* burst's 10 uA steady. The ripple is read once the supply filter's start has
+* died away, over four whole periods.
+vsupply vdd 0 dc {vdd} sin({vdd} {ripple} 100meg)
 vgain gain 0 0
 vstart start 0 pulse(0 {vdd} 2n 100p 100p 10n 100n)
 ipd 0 iin dc 10u
@@ -17,39 +19,40 @@ xdut iin outp outn gain start 0 0 vdd afe_bench
 * low gain held before the start edge
 .ic v(xdut.xafe.xtia.hold)={vdd}
 
-* The latch holds either rail in DC, so the operating point is steered to the
-* one the transfer gave.
-.nodeset v(xdut.xafe.xtia.hold)=0
-
 .control
 set num_threads=1
-save v(xdut.xafe.xtia.hold) outp outn
-tran 10p 20n 0 50p
-meas tran held find v(xdut.xafe.xtia.hold) at=20n
+save outp outn v(xdut.xafe.tia_out) v(xdut.xafe.tia_ref) v(xdut.xafe.nbias) v(xdut.xafe.xtia.hold)
+tran 20p 70n 0 20p
+meas tran held find v(xdut.xafe.xtia.hold) at=70n
 let hold_error_pct = 100 * abs(held) / supply
 echo "hold_error_pct = $&hold_error_pct"
 
-alterparam supply_ac = 1
-reset
-save all
-op
-let op_hold_error_pct = 100 * abs(v(xdut.xafe.xtia.hold)) / supply
-echo "op_hold_error_pct = $&op_hold_error_pct"
-let level_mv = 1e3 * (v(outp) - v(outn))
-let tail_mv = 1e3 * v(xdut.xafe.xpair.tail)
+* amplitude at 100 MHz from four periods of each record, over the ripple on vdd
+let diff = v(outp) - v(outn)
+let tia = v(xdut.xafe.tia_out) - v(xdut.xafe.tia_ref)
+let nbias = v(xdut.xafe.nbias)
+linearize diff tia nbias
+let phase = 2 * pi * 100e6 * time
+let diff_sin = diff * sin(phase)
+let diff_cos = diff * cos(phase)
+let tia_sin = tia * sin(phase)
+let tia_cos = tia * cos(phase)
+let nbias_sin = nbias * sin(phase)
+let nbias_cos = nbias * cos(phase)
+meas tran diff_s integ diff_sin from=30n to=70n
+meas tran diff_c integ diff_cos from=30n to=70n
+meas tran tia_s integ tia_sin from=30n to=70n
+meas tran tia_c integ tia_cos from=30n to=70n
+meas tran nbias_s integ nbias_sin from=30n to=70n
+meas tran nbias_c integ nbias_cos from=30n to=70n
+meas tran level avg diff from=30n to=70n
+let ripple_lit_vv = 2 * sqrt(diff_s^2 + diff_c^2) / 40n / ripple
+let ripple_tia_vv = 2 * sqrt(tia_s^2 + tia_c^2) / 40n / ripple
+let ripple_nbias_vv = 2 * sqrt(nbias_s^2 + nbias_c^2) / 40n / ripple
+let level_mv = 1e3 * level
+echo "ripple_lit_vv = $&ripple_lit_vv"
+echo "ripple_tia_vv = $&ripple_tia_vv"
+echo "ripple_nbias_vv = $&ripple_nbias_vv"
 echo "level_mv = $&level_mv"
-echo "tail_mv = $&tail_mv"
-ac dec 20 10meg 1g
-let ripple = mag(v(outp) - v(outn))
-let ripple_tia = mag(v(xdut.xafe.tia_out) - v(xdut.xafe.tia_ref))
-let ripple_nbias = mag(v(xdut.xafe.nbias))
-let ripple_cm = mag(v(xdut.xafe.tia_out) + v(xdut.xafe.tia_ref)) / 2
-meas ac ripple_lit_vv find ripple at=100meg
-meas ac ripple_tia_vv find ripple_tia at=100meg
-meas ac ripple_nbias_vv find ripple_nbias at=100meg
-meas ac ripple_cm_vv find ripple_cm at=100meg
-set wr_singlescale
-set wr_vecnames
-wrdata psrr_lit.txt ripple ripple_tia
 .endc
 .end
