@@ -183,6 +183,27 @@ Bias start-up
    weak pull-down and 96 fF of decoupling. Fix: stronger kick path and 54 fF
    MIMs (11.6 ns at typical and 15.0 ns at slow_cold in ``startup``).
 
+Supply ripple with light through the bias (``psrr_lit``)
+   With the weak burst's 10 uA on and the hold latched at high gain, 100 MHz
+   ripple reached the output at 0.084 V/V at slow_cold (0.046 V/V at
+   typical), while the TIA outputs differed by only 0.0074 V/V. ``nbias``
+   carried 0.092 V/V of the ripple from the bias's own supply, so the pair's
+   tail current, its gain and with it the burst's differential level (about
+   45 mV) moved with vdd. With ``nbias`` made quiet for the pair alone the
+   output read 0.036 V/V (scratch copies of the deck at slow_cold). Ten times
+   the decoupling on ``pbias`` or four times on ``nbias`` gave only 0.064 and
+   0.067 V/V. Fix: the bias runs from ``vtia``, which carries a quarter of the
+   ripple at 100 MHz: 0.046 V/V at slow_cold and 0.020 V/V at typical. The
+   rest comes from the pair's tail, which has 74 mV at slow_cold, and from the
+   TIA outputs.
+
+Bias start-up from the filtered supply (``startup``)
+   On ``vtia`` the bias came within 5% 19.8 ns after ``pd`` fell at
+   slow_cold, against 20 ns, because every node starts at 0 V and the weak
+   start-up kick (0.5/3 um) could not start the loop before ``vtia`` had
+   nearly charged. Fix: the kick's pull-up is 0.5/1 um, still well under the
+   sink that lets it go (15.4 ns at slow_cold).
+
 Layout (tia_core)
 -----------------
 
@@ -276,6 +297,18 @@ Planted circuit fault hidden by the layout
    changes nothing that the benches see. Fix: the planted circuit fault is a
    decade slip in one of the pair's load resistors, a cell that stays
    schematic.
+
+Latched operating point lost to gmin stepping
+   The first ``psrr_lit`` read its ripple from an ac analysis at an operating
+   point steered to the latched high gain by ``.nodeset``. ngspice needed
+   gmin stepping there, which lets go of the nodeset, and 6 of 30 mismatch
+   samples at slow_cold landed at low gain (hold at vdd). The same happened
+   to a noise run on ``romtia`` in the burst bench, whose nodesets on ``pd``
+   and the hold node were lost. Fix: ``psrr_lit`` and ``strong`` read the
+   ripple in a transient after a real transfer, from whole periods of 20 mV
+   at 100 MHz on vdd (0.0463 V/V at slow_cold, against 0.0461 V/V from the
+   ac analysis where the nodeset held), and the burst bench takes its noise
+   from a still copy of the front end whose switch is closed by ``track``.
 
 Model
 -----
