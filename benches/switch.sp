@@ -7,12 +7,10 @@
 .csparam light_high={light_high} light_low={light_low}
 .option method=gear reltol=1e-4
 
-* The logic leaves reset at 1 ns and power-down at its first falling clock
-* edge. start_req is launched 0.3 ns after the rising clock edge at 90 ns, and
-* vgain steps at the setup time before it. The light comes on at 20 ns, once
-* the front end is awake: in the operating point the logic is in reset and the
-* TIA powered down, and a photocurrent into it then leaves the operating point
-* without a solution in some mismatch samples.
+* start_req 0.3 ns after the clock edge at 90 ns, vgain stepped at the setup
+* time before it. The light comes on at 20 ns, after power-down is released,
+* because a photocurrent into the powered-down TIA of the operating point
+* leaves it without a solution in some mismatch samples.
 .param request_edge=90.3n setup=80n light_on=20n
 .param gain_step={request_edge-setup}
 
@@ -41,12 +39,9 @@ set num_threads=1
 save vdd v(xhigh.start_req) v(xlow.start_req) v(xhigh.xromtia.start) v(xlow.xromtia.start)
 save outp_high outn_high outp_low outn_low
 
-* Lit, then dark: the transimpedance is the difference of two runs of the same
-* copy, because two copies draw their own mismatch and their dark outputs then
-* differ by millivolts, hundreds of ohms at these currents. Each run goes 35 ns
-* past the request with the step bounded at 50 ps. A 5 ps bound moves the
-* settling times by less than 0.01 ns at slow_cold and fast_cold, for 8 times
-* the CPU time.
+* Lit, then dark, on the same copy: two copies draw their own mismatch, and
+* their dark outputs then differ by hundreds of ohms at these currents. The
+* step is bounded at 50 ps (5 ps moves the settling by under 0.01 ns).
 tran 5p 125.3n 0 50p
 let request_high = v(xhigh.start_req)
 let request_low = v(xlow.start_req)

@@ -34,12 +34,9 @@ set num_threads=1
 save vdd start_high_source start_low_source v(xhigh.start) v(xlow.start) v(xlow.xafe.xtia.hold)
 save outp_high outn_high outp_low outn_low
 
-* Lit, then dark: the transimpedance is the difference of two runs of the same
-* copy, because two copies draw their own mismatch and their dark outputs then
-* differ by millivolts, hundreds of ohms at these currents. Each run goes 35 ns
-* past the start edge with the step bounded at 50 ps. A 5 ps bound moves the
-* settling times by less than 0.01 ns at slow_cold and fast_cold, for 8 times
-* the CPU time.
+* Lit, then dark, on the same copy: two copies draw their own mismatch, and
+* their dark outputs then differ by hundreds of ohms at these currents. The
+* step is bounded at 50 ps (5 ps moves the settling by under 0.01 ns).
 tran 5p 120n 0 50p
 meas tran held_low find v(xlow.xafe.xtia.hold) at=120n
 set held = $&held_low
