@@ -71,6 +71,11 @@ model-check: build
 	signoff sim signoff/romtia.toml model --corner $(CORNER) --out build/model_check
 	$(PYTHON) -m romtia_measure.model_check build/model_check/spec/model/$(CORNER)
 
+# bursts of rising level at each gain, for the datasheet's ranges: make gain-range CORNER=slow_cold
+.PHONY: gain-range
+gain-range: build
+	signoff sim benches/studies.toml gain_range --corner $(CORNER) --out build/gain_range
+
 # datasheet plots, from these runs of the benches (needs matplotlib)
 plots: build
 	signoff sim signoff/romtia.toml ac

@@ -8,8 +8,8 @@ from .model_bench import ROOT, SimulationError, simulate, spiceinit, transistor_
 from .waveform import MeasureError, read_table
 
 # the one's photocurrent of each burst, with the zero at a tenth of it
-ONES_UA = [10, 30, 100, 200, 300]
-SEEDS = [0x7F, 0x35, 0x4B, 0x2A, 0x11]
+ONES_UA = [3, 10, 30, 100, 200, 300]
+SEEDS = [0x5D, 0x7F, 0x35, 0x4B, 0x2A, 0x11]
 KIND = {"high": "weak", "low": "strong"}
 
 
