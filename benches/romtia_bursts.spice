@@ -10,14 +10,11 @@ xdut iin outp outn ready vgain_source clk_source rst_source pd_source start_sour
 * A copy of the front end for the eyes' noise, with the bursts' mean light.
 * Its switch is held closed by track, so vgain sets its gain in DC, as in the
 * noise bench, because the latch's operating point can land on either state.
-* Its DC values wake it for the noise runs, and the transient keeps it
-* powered down and dark, where it costs little time.
 .param noise_share=0 noise_light=5.5u
 vnoise_gain noise_gain 0 {vdd*noise_share}
 vnoise_track noise_track 0 {vdd}
-vnoise_pd noise_pd 0 dc 0 pwl(0 {vdd} 1 {vdd})
-inoise 0 iin_noise dc {noise_light} ac 1 pwl(0 0 1 0)
-xnoise iin_noise outp_noise outn_noise noise_gain 0 noise_track noise_pd vdd afe_bench
+inoise 0 iin_noise dc {noise_light} ac 1
+xnoise iin_noise outp_noise outn_noise noise_gain 0 noise_track 0 vdd afe_bench
 
 .control
 set num_threads=1

@@ -277,3 +277,34 @@ kept here with the test or run that covers it.
        start launched on the rising edge, whose pulse lasts at most 1 ns.
      - The ``logic`` bench's case ``same_edge_power_down``: one full pulse,
        then ``pd`` at the falling edge.
+   * - E3
+     - With the weak burst's 10 uA steady and the hold latched at high gain,
+       1 V of 100 MHz on vdd reached the output at 0.084 V/V at slow_cold,
+       and one of ten mismatch samples there at 0.1016 V/V. The TIA outputs
+       differed by only 0.0074 V/V: the ripple on ``nbias`` moved the pair's
+       tail current and so the burst's differential level.
+     - Serious
+     - The bias runs from ``vtia``, the TIAs' filtered supply, and its
+       start-up kick is stronger so that it still starts within 20 ns from
+       0 V.
+     - ``psrr_lit`` reads the ripple in a transient after a real transfer.
+       Our rows ``psrr_lit`` (0.05 V/V at every locked corner and crossing)
+       and ``psrr_lit_mismatch`` (30 samples at slow_cold, 0.1 V/V).
+   * - E6
+     - ``burst`` and ``burst_long`` counted bits on a noiseless record at
+       the best phase, so any open eye passed.
+     - Moderate
+     - Each also prints the weak and strong bursts' payload eyes and the rms
+       output noise at each gain (``.noise`` to 833 MHz at the bursts' mean
+       light).
+     - Our rows ``eye_weak`` and ``eye_strong`` at every corner and
+       ``eye_weak_long`` and ``eye_strong_long`` at typical: each eye at
+       least 14 times the rms output noise of its gain.
+   * - E7
+     - A 300/30 uA burst at high gain decided 119 of 127 bits at slow_cold.
+     - Moderate
+     - The datasheet gives each gain's photocurrent range. The automatic
+       gain mode that closes the case for bursts of unknown power is a later
+       step.
+     - ``make gain-range`` (bursts of rising level at each gain), whose
+       figures are in the design notes.
