@@ -28,8 +28,10 @@ export DONT_BUFFER_PORTS = 1
 export PRE_FLOORPLAN_TCL = $(ROMTIA_ROOT)/flow/start_path.tcl
 
 # clock tree
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# The tree is built on the gated clock alone. clk runs on in power-down, so it
+# reaches the clock gate and the pd register with no buffer between.
+export CTS_ARGS = -clk_nets awake_clk -sink_clustering_enable -repair_clock_nets \
+  -distance_between_buffers 100 -sink_clustering_size 8
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(ROMTIA_ROOT)/flow/post_cts.tcl
 
