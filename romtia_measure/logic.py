@@ -2,6 +2,7 @@
 
 import bisect
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -15,9 +16,11 @@ RTL = ROOT / "rtl" / "wake_seq.sv"
 COSIM_WRAPPER = ROOT / "benches" / "logic" / "wake_seq_cosim.sv"
 RESET_BENCH = ROOT / "benches" / "logic" / "wake_seq_reset_tb.sv"
 MODEL = ROOT / "model" / "romtia_afe.va"
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" \
-    / "sg13g2_stdcell" / "verilog" / "sg13g2_stdcell.v"
-CELLS = ["sg13g2_and2_2"]
+KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" \
+    / "sg13g2_stdcell" / "verilog"
+KIT_CELLS = KIT_VERILOG / "sg13g2_stdcell.v"
+KIT_PRIMITIVES = KIT_VERILOG / "sg13g2_udp.v"
+CELLS = ["sg13g2_and2_2", "sg13g2_lgcp_1"]
 
 VDD = 1.2
 PERIOD = 8.0
@@ -388,7 +391,57 @@ def build_cases():
         pulse(132),
     ]))
 
-    return stimulus, cases, rise(138)
+    # power-down again in the first cycle after a wake-up, whose falling edge is
+    # the first one the gated registers see
+    stimulus.set("pd_req", 1, launch(138))
+    stimulus.set("pd_req", 0, launch(142))
+    stimulus.set("pd_req", 1, launch(143))
+    stimulus.set("start_req", 1, launch(144))
+    stimulus.set("start_req", 0, launch(145))
+    stimulus.set("pd_req", 0, launch(147))
+    cases.append(Case("power_down_right_after_wake", [
+        Edge("pd", False, fall(142)),
+        Edge("pd", True, fall(143)),
+        Level("ready", False, fall(138) + 0.5, fall(151) - 1.0),
+        NoPulse(launch(138), launch(149) - 0.2),
+        Edge("pd", False, fall(147)),
+        Wake(fall(147), launch(153)),
+        pulse(149),
+    ]))
+
+    # pd_req rising and falling while clk is low, with the clock gate's latch open
+    stimulus.set("pd_req", 1, fall(154) + 1.0)
+    stimulus.set("start_req", 1, launch(157))
+    stimulus.set("start_req", 0, launch(158))
+    stimulus.set("pd_req", 0, fall(160) + 1.0)
+    cases.append(Case("power_down_request_in_latch_window", [
+        Level("pd", False, launch(152), fall(155) - 0.5),
+        Edge("pd", True, fall(155)),
+        Edge("ready", False, fall(155)),
+        NoPulse(fall(155) + 0.5, launch(163) - 0.2),
+        Edge("pd", False, fall(161)),
+        Wake(fall(161), launch(168)),
+        pulse(163),
+    ]))
+
+    # reset asserted and released in power-down, with the clock gated and start_req high
+    stimulus.set("pd_req", 1, launch(168))
+    stimulus.set("start_req", 1, launch(170))
+    stimulus.set("rst_n", 0, fall(172) + 1.3)
+    stimulus.set("rst_n", 1, launch(175))
+    stimulus.set("start_req", 0, launch(177))
+    stimulus.set("pd_req", 0, launch(179))
+    cases.append(Case("reset_while_gated", [
+        Edge("pd", True, fall(168)),
+        Level("pd", True, fall(168) + 0.5, fall(179) - 0.5),
+        Level("ready", False, fall(168) + 0.5, fall(183) - 1.0),
+        NoPulse(fall(168) + 0.5, launch(182) - 0.2),
+        Edge("pd", False, fall(179)),
+        Wake(fall(179), launch(187)),
+        pulse(182),
+    ]))
+
+    return stimulus, cases, rise(190)
 
 
 # judging
@@ -467,9 +520,10 @@ quit
 """
 
 
-def kit_cell_models(cells, source=KIT_CELLS):
-    """The kit's Verilog of the listed cells. Icarus can't read the whole file
-    (its ifnone edge paths), so the modules are cut out of it."""
+def kit_cell_models(cells, source=KIT_CELLS, primitives=KIT_PRIMITIVES):
+    """The kit's Verilog of the listed cells and of the primitives they use.
+    Icarus can't read the whole file (its ifnone edge paths), so the modules are
+    cut out of it."""
     text = Path(source).read_text()
     models = ["`timescale 1ns / 10ps"]
     for cell in cells:
@@ -478,6 +532,17 @@ def kit_cell_models(cells, source=KIT_CELLS):
             raise MeasureError(f"{cell} not in {source}")
         end = text.find("endmodule", begin)
         models.append(text[begin:end + len("endmodule")])
+
+    used = set()
+    for model in models[1:]:
+        used |= set(re.findall(r"^\s*(ihp_\w+)\s*\(", model, re.MULTILINE))
+    if used:
+        library = Path(primitives).read_text()
+        for name in sorted(used):
+            found = re.search(rf"^primitive {name} .*?^endprimitive", library, re.MULTILINE | re.DOTALL)
+            if not found:
+                raise MeasureError(f"primitive {name} not in {primitives}")
+            models.append(found.group(0))
     return "\n\n".join(models) + "\n"
 
 

@@ -9,6 +9,8 @@ KIT = """\
 .ends
 .subckt sg13g2_inv_1 Y A VDD VSS
 .ends
+.subckt sg13g2_lgcp_1 GCLK CLK GATE VDD VSS
+.ends
 """
 
 VERILOG = """\
@@ -16,8 +18,11 @@ module wake_seq (clk, pd, pd_req, ready, rst_n, start, start_req);
  input clk; output pd; input pd_req; output ready; input rst_n; output start; input start_req;
  wire _01_;
  wire \\wake_count[0] ;
+ wire awake_clk;
  sg13g2_inv_1 _29_ (.Y(pd), .A(_01_));
  sg13g2_dfrbpq_1 \\pd$_DFF_NN1_  (.RESET_B(rst_n), .D(pd_req), .Q(_01_), .CLK(clk));
+ sg13g2_lgcp_1 clock_gate (.GATE(_01_), .CLK(clk), .GCLK(awake_clk));
+ sg13g2_inv_1 clkload0 (.A(awake_clk));
  sg13g2_and2_2 start_gate (.A(start_req), .B(\\wake_count[0] ), .X(start));
  sg13g2_inv_1 tie (.Y(ready), .A(1'b0));
  sg13g2_fill_2 FILLER_0_0 ();
@@ -40,6 +45,8 @@ def test_cells_in_kit_pin_order(tmp_path):
     assert "xpd__DFF_NN1 n01 clk pd_req rst_n vdd vss sg13g2_dfrbpq_1" in lines
     assert "xn29 pd n01 vdd vss sg13g2_inv_1" in lines
     assert "xtie ready vss vdd vss sg13g2_inv_1" in lines
+    assert "xclock_gate awake_clk clk n01 vdd vss sg13g2_lgcp_1" in lines
+    assert "xclkload0 unconnected_1 awake_clk vdd vss sg13g2_inv_1" in lines
     assert not any("fill" in line for line in lines if line.startswith("x"))
     assert "sg13g2_fill_2" in lines[2]
 

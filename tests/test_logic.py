@@ -16,20 +16,30 @@ def level_at(changes, time):
     return level
 
 
-def reference(stimulus, stop, latency=0.05, wake_cycles=4, lift_after_pd=True, tau=5.0):
-    """Output changes of wake_seq as the rules describe it, times in ns."""
+def reference(stimulus, stop, latency=0.05, wake_cycles=4, lift_after_pd=True, tau=5.0,
+              gate="pd"):
+    """Output changes of wake_seq as the rules describe it, times in ns. gate names
+    what the clock gate's latch takes while clk is low: "pd" (the design), "pd_req",
+    "pd_late" (pd over two cycles) or None for no gate."""
     inputs = stimulus.changes
     resets = [when for when, value in inputs["rst_n"] if value == 0]
     pd, enable, ready, count = 1, 0, 0, 0
+    latched = [0, 0]
     outputs = {"pd": [(0.0, 1)], "enable": [(0.0, 0)], "ready": [(0.0, 0)]}
 
     def change(name, value, when):
         if outputs[name][-1][1] != value:
             outputs[name].append((when, value))
 
-    events = sorted([(logic.fall(k), "clock") for k in range(int(stop / logic.PERIOD) + 1)]
+    cycles = range(int(stop / logic.PERIOD) + 1)
+    events = sorted([(logic.fall(k), "clock") for k in cycles]
+                    + [(logic.rise(k), "latch") for k in cycles]
                     + [(when, "reset") for when in resets])
     for when, kind in events:
+        if kind == "latch":
+            source = level_at(inputs["pd_req"], when) if gate == "pd_req" else pd
+            latched = [latched[1], 0 if source else 1]
+            continue
         if kind == "reset" or level_at(inputs["rst_n"], when) == 0:
             pd, enable, ready, count = 1, 0, 0, 0
         else:
@@ -37,16 +47,17 @@ def reference(stimulus, stop, latency=0.05, wake_cycles=4, lift_after_pd=True, t
             start_req = level_at(inputs["start_req"], when)
             old_pd = pd
             pd = pd_req
-            if pd_req:
-                enable = 0
-            elif (not old_pd or not lift_after_pd) and not start_req:
-                enable = 1
-            if pd_req or old_pd:
-                count, ready = 0, 0
-            elif count != wake_cycles - 1:
-                count += 1
-            else:
-                ready = 1
+            if gate is None or (latched[1] if gate != "pd_late" else latched[0] and latched[1]):
+                if pd_req:
+                    enable = 0
+                elif (not old_pd or not lift_after_pd) and not start_req:
+                    enable = 1
+                if pd_req or old_pd:
+                    count, ready = 0, 0
+                elif count != wake_cycles - 1:
+                    count += 1
+                else:
+                    ready = 1
         for name, value in (("pd", pd), ("enable", enable), ("ready", ready)):
             change(name, value, when + 0.05)
 
@@ -117,10 +128,19 @@ def failed_names(cases, **options):
 
 def test_rules_pass(cases):
     assert failed_names(cases) == set()
+    assert failed_names(cases, gate=None) == set()
 
 
 def test_lift_at_the_pd_edge_is_caught(cases):
-    assert "start_at_lift" in failed_names(cases, lift_after_pd=False)
+    assert "start_at_lift" in failed_names(cases, lift_after_pd=False, gate=None)
+
+
+def test_gate_from_the_request_is_caught(cases):
+    assert failed_names(cases, gate="pd_req") == {"power_down_request_in_latch_window"}
+
+
+def test_late_gate_is_caught(cases):
+    assert {"start_after_lift", "first_start_after_reset"} <= failed_names(cases, gate="pd_late")
 
 
 def test_start_latency_is_caught(cases):
@@ -242,7 +262,21 @@ def test_kit_cell_model(tmp_path):
     source = tmp_path / "cells.v"
     source.write_text("module sg13g2_and2_1 (X, A, B);\nendmodule\n"
                       "module sg13g2_and2_2 (X, A, B);\n and (X, A, B);\nendmodule\n")
-    text = logic.kit_cell_models(["sg13g2_and2_2"], source)
+    text = logic.kit_cell_models(["sg13g2_and2_2"], source, tmp_path / "none.v")
     assert "module sg13g2_and2_2 " in text and "sg13g2_and2_1" not in text
     with pytest.raises(MeasureError):
         logic.kit_cell_models(["sg13g2_and2_4"], source)
+
+
+def test_kit_cell_primitives(tmp_path):
+    source = tmp_path / "cells.v"
+    source.write_text("module sg13g2_lgcp_1 (GCLK, CLK, GATE);\n"
+                      "\tihp_latch (q, notifier, clk_n, GATE);\nendmodule\n")
+    primitives = tmp_path / "udp.v"
+    primitives.write_text("primitive ihp_dff (q, clk, d);\nendprimitive\n"
+                          "primitive ihp_latch (q, v, clk, d);\nendprimitive\n")
+    text = logic.kit_cell_models(["sg13g2_lgcp_1"], source, primitives)
+    assert "primitive ihp_latch " in text and "ihp_dff" not in text
+    primitives.write_text("primitive ihp_dff (q, clk, d);\nendprimitive\n")
+    with pytest.raises(MeasureError):
+        logic.kit_cell_models(["sg13g2_lgcp_1"], source, primitives)

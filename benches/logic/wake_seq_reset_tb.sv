@@ -59,9 +59,13 @@ module wake_seq_reset_tb;
         #3 rst_n = 1'b1;
         #80 count_unknown(1'b1);
 
-        // asserted again in operation
+        // asserted again in operation, with the clock gated in copies with pd_req high
         #5 rst_n = 1'b0;
         #1 count_unknown(1'b0);
+
+        // released again, with the clock running
+        #3 rst_n = 1'b1;
+        #40 count_unknown(1'b1);
 
         if (checks == 0) begin
             $display("reset test made no checks");
