@@ -18,9 +18,15 @@ xdut iin outp outn gain start 0 0 vdd afe_bench
 * high gain held before the start edge
 .ic v(xdut.xafe.xtia.hold)=0
 
-* The latched state for the small-signal runs: the latch holds either rail in
-* DC, so the operating point is steered to the one the transfer gave.
-.nodeset v(xdut.xafe.xtia.hold)={vdd}
+* The latched state for the small-signal runs. The latch holds either rail in
+* DC, and at 300 uA the operating point needs gmin stepping, which drops a
+* nodeset, so the hold node is tied to the held rail through 1 H: a short in
+* DC, and over 60 MOhm from 10 MHz up, where the latch drives it alone. The
+* series resistor opens the tie for the transient.
+.param steer=1e12
+vsteer steer_rail 0 {vdd}
+lsteer steer_rail steer_mid 1
+rsteer steer_mid xdut.xafe.xtia.hold {steer}
 
 .control
 set num_threads=1
@@ -44,6 +50,7 @@ echo "hold_error_pct = $&hold_error_pct"
 
 * ripple at 300 uA, the latch driving the hold node
 alterparam supply_ac = 1
+alterparam steer = 1m
 reset
 save all
 op

@@ -6,10 +6,11 @@ S {}
 E {}
 C {iopin.sym} -120 -140 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 280 0 0 0 {name=p2 lab=vtia}
+C {iopin.sym} 720 0 0 0 {name=p4 lab=vlatch}
 C {iopin.sym} -120 160 0 1 {name=p3 lab=vss}
 N -120 -140 0 -140 {lab=vdd}
 N 0 -140 0 -90 {lab=vdd}
-C {sg13g2_pr/rppd.sym} 0 -60 0 0 {name=RS w=5e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -60 0 0 {name=RS w=5e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=66}
 T {66 Ohm at typical, a small drop at the slow
 corners, where the self-biased inverters draw least} 60 -110 0 0 0.2 0.2 {}
 N 0 -30 0 0 {lab=vtia}
@@ -21,3 +22,17 @@ T {90 pF, corner near 27 MHz with RS,
 ripple on vtia cut about 4x at 100 MHz} 280 50 0 0 0.2 0.2 {}
 N 160 90 160 160 {lab=vss}
 N -120 160 160 160 {lab=vss}
+N 0 -140 440 -140 {lab=vdd}
+N 440 -140 440 -90 {lab=vdd}
+C {sg13g2_pr/rppd.sym} 440 -60 0 0 {name=RL w=1e-6 l=4.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.18k}
+T {hold latch rail, no DC load,
+corner near 27 MHz like vtia} 500 -110 0 0 0.2 0.2 {}
+N 440 -30 440 0 {lab=vlatch}
+N 440 0 600 0 {lab=vlatch}
+N 600 0 720 0 {lab=vlatch}
+N 600 0 600 30 {lab=vlatch}
+C {sg13g2_pr/cap_cmim.sym} 600 60 0 0 {name=CL model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+T {5 pF, a transfer's top-up
+droops it by under 1 mV} 720 50 0 0 0.2 0.2 {}
+N 600 90 600 160 {lab=vss}
+N 160 160 600 160 {lab=vss}

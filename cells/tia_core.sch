@@ -12,6 +12,7 @@ C {ipin.sym} -200 2060 0 0 {name=p5 lab=pulse}
 C {ipin.sym} -200 1960 0 0 {name=p6 lab=pulse_b}
 C {ipin.sym} -200 -520 0 0 {name=p7 lab=pd}
 C {iopin.sym} 480 -480 0 0 {name=p8 lab=vtia}
+C {iopin.sym} 1520 1950 0 1 {name=p11 lab=vlatch}
 C {iopin.sym} -200 -560 0 1 {name=p9 lab=vdd}
 C {iopin.sym} 200 2440 0 1 {name=p10 lab=vss}
 T {main TIA} -200 -660 0 0 0.4 0.4 {}
@@ -63,14 +64,14 @@ N 0 -40 0 180 {lab=iin}
 N 0 180 0 380 {lab=iin}
 N 0 180 390 180 {lab=iin}
 N 0 380 390 380 {lab=iin}
-C {sg13g2_pr/rppd.sym} 420 180 1 0 {name=RF w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 180 1 0 {name=RF w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=2.0k}
 T {2.0 kOhm keeps the TIA above 1.55 kOhm
 where rppd runs 10% low} 460 110 0 0 0.2 0.2 {}
 N 450 180 700 180 {lab=tia_out}
 N 700 -40 700 180 {lab=tia_out}
 N 700 180 700 380 {lab=tia_out}
 N 700 380 450 380 {lab=tia_out}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 360 1 0 {name=MF l=0.3u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 360 1 0 {name=MF l=0.3u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {20 um for the low gain at slow-NMOS cold,
 no wider as it loads the input} 490 390 0 0 0.2 0.2 {}
 N 420 380 420 500 {lab=vss}
@@ -117,7 +118,7 @@ N 980 -120 920 -120 {lab=tia_out}
 N 920 -120 920 -40 {lab=tia_out}
 N 920 -40 920 60 {lab=tia_out}
 N 920 60 980 60 {lab=tia_out}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 60 0 0 {name=MNL l=0.3u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 60 0 0 {name=MNL l=0.3u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {shorted inverter, L 0.3 um as MN1} 1080 40 0 0 0.2 0.2 {}
 N 1020 90 1020 170 {lab=sgm}
 C {lab_wire.sym} 1020 130 0 0 {name=l7 lab=sgm}
@@ -185,13 +186,13 @@ N 0 1160 0 1380 {lab=inr}
 N 0 1380 0 1580 {lab=inr}
 N 0 1380 390 1380 {lab=inr}
 N 0 1580 390 1580 {lab=inr}
-C {sg13g2_pr/rppd.sym} 420 1380 1 0 {name=RFR w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 1380 1 0 {name=RFR w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=2.0k}
 T {copy of RF} 460 1320 0 0 0.2 0.2 {}
 N 450 1380 700 1380 {lab=tia_ref}
 N 700 1160 700 1380 {lab=tia_ref}
 N 700 1380 700 1580 {lab=tia_ref}
 N 700 1580 450 1580 {lab=tia_ref}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1560 1 0 {name=MFR l=0.3u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1560 1 0 {name=MFR l=0.3u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {copy of MF} 490 1590 0 0 0.2 0.2 {}
 N 420 1580 420 1700 {lab=vss}
 N 420 1540 420 1500 {lab=hold}
@@ -236,7 +237,7 @@ N 980 1080 920 1080 {lab=tia_ref}
 N 920 1080 920 1160 {lab=tia_ref}
 N 920 1160 920 1260 {lab=tia_ref}
 N 920 1260 980 1260 {lab=tia_ref}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1260 0 0 {name=MNLR l=0.3u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1260 0 0 {name=MNLR l=0.3u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {copy of MNL} 1080 1240 0 0 0.2 0.2 {}
 N 1020 1290 1020 1370 {lab=sgr}
 C {lab_wire.sym} 1020 1330 0 0 {name=l18 lab=sgr}
@@ -338,7 +339,7 @@ N 1220 2090 1220 2140 {lab=hold_b}
 N 1220 2140 1220 2190 {lab=hold_b}
 N 1220 2140 1540 2140 {lab=hold_b}
 C {lab_wire.sym} 1400 2140 0 0 {name=l23 lab=hold_b}
-N 1620 1920 1620 1950 {lab=vdd}
+N 1520 1950 1620 1950 {lab=vlatch}
 N 1620 1980 1660 1980 {lab=vdd}
 N 1620 2080 1660 2080 {lab=vdd}
 N 1660 1920 1660 1980 {lab=vdd}

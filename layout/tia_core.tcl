@@ -8,19 +8,19 @@ array set size {
     XMPH  {pmos 20 4 0.13}
     XMP1  {pmos 17 4 0.13}
     XMN1  {nmos 11 4 0.3}
-    XMF   {nmos  5 4 0.3}
+    XMF   {nmos  6 4 0.3}
     XMPG  {pmos  9 4 0.13}
     XMPL  {pmos  5 4 0.13}
-    XMNL  {nmos  4 4 0.3}
+    XMNL  {nmos  6 4 0.3}
     XMNG  {nmos  3 4 0.13}
     XMPHGR {pmos 9 4 0.13}
     XMPHR {pmos 20 4 0.13}
     XMP1R {pmos 17 4 0.13}
     XMN1R {nmos 11 4 0.3}
-    XMFR  {nmos  5 4 0.3}
+    XMFR  {nmos  6 4 0.3}
     XMPGR {pmos  9 4 0.13}
     XMPLR {pmos  5 4 0.13}
-    XMNLR {nmos  4 4 0.3}
+    XMNLR {nmos  6 4 0.3}
     XMNGR {nmos  3 4 0.13}
     XMSN  {nmos  2 4 0.13}
     XMSP  {pmos  4 4 0.13}
@@ -80,7 +80,7 @@ array set nets {
     XMPI  {hold_b hold vdd vdd}
     XMNI  {hold_b hold vss vss}
     XMPW  {hold hold_b pw vdd}
-    XMPE  {pw pulse vdd vdd}
+    XMPE  {pw pulse vlatch vdd}
     XMNW  {hold hold_b nw vss}
     XMNE  {nw pulse_b vss vss}
 }
@@ -114,7 +114,7 @@ set sections {
     {XCH}
     {{XMPI XMPW XMPE} {XMNI XMNW XMNE}}
 }
-set ports {iin tia_out tia_ref prep pulse pulse_b pd vtia vdd vss}
+set ports {iin tia_out tia_ref prep pulse pulse_b pd vtia vlatch vdd vss}
 # vdd runs above vtia, as both feed the pair rows on the left
 set rails {vtia top vdd top2 vss bottom}
 # The outputs take the top track and the inputs the bottom one, so that the
