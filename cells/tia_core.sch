@@ -72,8 +72,8 @@ N 700 -40 700 180 {lab=tia_out}
 N 700 180 700 380 {lab=tia_out}
 N 700 380 450 380 {lab=tia_out}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 360 1 0 {name=MF l=0.3u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {20 um for the low gain at slow-NMOS cold,
-no wider as it loads the input} 490 390 0 0 0.2 0.2 {}
+T {24 um keeps the strong burst under 300 Ohm
+at sf cold; wider loads the input} 490 390 0 0 0.2 0.2 {}
 N 420 380 420 500 {lab=vss}
 N 420 340 420 300 {lab=hold}
 N 420 300 800 300 {lab=hold}
@@ -118,7 +118,7 @@ N 980 -120 920 -120 {lab=tia_out}
 N 920 -120 920 -40 {lab=tia_out}
 N 920 -40 920 60 {lab=tia_out}
 N 920 60 980 60 {lab=tia_out}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 60 0 0 {name=MNL l=0.3u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 60 0 0 {name=MNL l=0.3u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {shorted inverter, L 0.3 um as MN1} 1080 40 0 0 0.2 0.2 {}
 N 1020 90 1020 170 {lab=sgm}
 C {lab_wire.sym} 1020 130 0 0 {name=l7 lab=sgm}
@@ -237,7 +237,7 @@ N 980 1080 920 1080 {lab=tia_ref}
 N 920 1080 920 1160 {lab=tia_ref}
 N 920 1160 920 1260 {lab=tia_ref}
 N 920 1260 980 1260 {lab=tia_ref}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1260 0 0 {name=MNLR l=0.3u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1260 0 0 {name=MNLR l=0.3u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {copy of MNL} 1080 1240 0 0 0.2 0.2 {}
 N 1020 1290 1020 1370 {lab=sgr}
 C {lab_wire.sym} 1020 1330 0 0 {name=l18 lab=sgr}
@@ -274,9 +274,11 @@ N 440 1960 440 2060 {lab=pulse_b}
 N 440 2060 480 2060 {lab=pulse_b}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 2060 0 0 {name=MSN l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 2060 2 1 {name=MSP l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MSN, MSP settle hold
-within the pulse
-at slow_cold} 160 2200 0 0 0.2 0.2 {}
+T {MSN passes prep to hold,
+8 um settle it within
+the pulse at slow_cold} 160 2200 0 0 0.2 0.2 {}
+T {MSP twice MSN
+for the holes} 400 2270 0 0 0.2 0.2 {}
 N 320 2060 360 2060 {lab=vss}
 N 360 2060 360 2440 {lab=vss}
 N 520 2060 560 2060 {lab=vdd}
@@ -307,9 +309,9 @@ N 720 2220 760 2220 {lab=vss}
 N 760 2220 760 2440 {lab=vss}
 N 680 2220 640 2220 {lab=pulse_b}
 C {lab_pin.sym} 640 2220 0 0 {name=l22 lab=pulse_b}
-T {MDP, MDN: half-size
-shorted dummies against
-injected charge} 580 2330 0 0 0.2 0.2 {}
+T {MDP half of MSP, shorted,
+takes its injected charge} 580 2330 0 0 0.2 0.2 {}
+T {MDN half of MSN, shorted} 580 2390 0 0 0.2 0.2 {}
 N 960 2140 960 2170 {lab=hold}
 C {sg13g2_pr/cap_cmim.sym} 960 2200 0 0 {name=CH model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 T {6 um square, small, so the
@@ -318,9 +320,9 @@ T {6 um square, small, so the
 N 960 2230 960 2440 {lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2060 0 0 {name=MPI l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2220 0 0 {name=MNI l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MPI, MNI: sense,
-drive 72 um of
-PMOS gate} 1280 2170 0 0 0.2 0.2 {}
+T {MPI senses hold from vdd,
+drives the gain-drop enables} 1290 2030 0 0 0.2 0.2 {}
+T {MNI half of MPI} 1290 2230 0 0 0.2 0.2 {}
 N 1180 2060 1140 2060 {lab=hold}
 N 1140 2060 1140 2140 {lab=hold}
 N 1140 2140 1140 2220 {lab=hold}
@@ -369,6 +371,10 @@ N 1620 2200 1660 2200 {lab=vss}
 N 1620 2300 1660 2300 {lab=vss}
 N 1660 2200 1660 2300 {lab=vss}
 N 1660 2300 1660 2440 {lab=vss}
-T {feedback, off during the pulse so the
-switch never fights it, restores the
-rail within about 0.7 ns at slow_cold} 1700 2200 0 0 0.2 0.2 {}
+T {MPE off during the pulse, from vlatch,
+the latch's own quiet rail} 1700 1960 0 0 0.2 0.2 {}
+T {MPW feedback pull-up, restores
+the rail within about 0.7 ns} 1700 2060 0 0 0.2 0.2 {}
+T {MNW feedback pull-down} 1700 2180 0 0 0.2 0.2 {}
+T {MNE off during the pulse, so the
+switch never fights the latch} 1700 2280 0 0 0.2 0.2 {}

@@ -11,7 +11,7 @@ array set size {
     XMF   {nmos  6 4 0.3}
     XMPG  {pmos  9 4 0.13}
     XMPL  {pmos  5 4 0.13}
-    XMNL  {nmos  6 4 0.3}
+    XMNL  {nmos  4 4 0.3}
     XMNG  {nmos  3 4 0.13}
     XMPHGR {pmos 9 4 0.13}
     XMPHR {pmos 20 4 0.13}
@@ -20,7 +20,7 @@ array set size {
     XMFR  {nmos  6 4 0.3}
     XMPGR {pmos  9 4 0.13}
     XMPLR {pmos  5 4 0.13}
-    XMNLR {nmos  6 4 0.3}
+    XMNLR {nmos  4 4 0.3}
     XMNGR {nmos  3 4 0.13}
     XMSN  {nmos  2 4 0.13}
     XMSP  {pmos  4 4 0.13}
