@@ -7,8 +7,8 @@ vground vss 0 0
 * vtia and vlatch through the front end's supply filter
 xrtia vdd vtia vss rppd w=5e-6 l=1e-6 m=1 b=0
 xctia vtia vss cap_cmim w=50e-6 l=50e-6 m=24
-xrlatch vdd vlatch vss rppd w=1e-6 l=4.3e-6 m=1 b=0
-xclatch vlatch vss cap_cmim w=58e-6 l=58e-6 m=1
+xrlatch vdd vlatch vss rppd w=4e-6 l=4.2e-6 m=1 b=0
+xclatch vlatch vss cap_cmim w=58e-6 l=58e-6 m=4
 
 * controls: powered up, hold switch closed on a prepared level of 0 V (high gain)
 vpd pd_source 0 0

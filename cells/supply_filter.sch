@@ -24,15 +24,15 @@ N 160 90 160 160 {lab=vss}
 N -120 160 160 160 {lab=vss}
 N 0 -140 440 -140 {lab=vdd}
 N 440 -140 440 -90 {lab=vdd}
-C {sg13g2_pr/rppd.sym} 440 -60 0 0 {name=RL w=1e-6 l=4.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.18k}
+C {sg13g2_pr/rppd.sym} 440 -60 0 0 {name=RL w=4e-6 l=4.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=290}
 T {hold latch rail, no DC load,
 corner near 27 MHz like vtia} 500 -110 0 0 0.2 0.2 {}
 N 440 -30 440 0 {lab=vlatch}
 N 440 0 600 0 {lab=vlatch}
 N 600 0 720 0 {lab=vlatch}
 N 600 0 600 30 {lab=vlatch}
-C {sg13g2_pr/cap_cmim.sym} 600 60 0 0 {name=CL model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
-T {5 pF, a transfer's top-up
-droops it by under 1 mV} 720 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 60 0 0 {name=CL model=cap_cmim w=58e-6 l=58e-6 m=4 spiceprefix=X}
+T {20 pF: the top-up after a transfer
+droops it too little to slow the switch} 720 50 0 0 0.2 0.2 {}
 N 600 90 600 160 {lab=vss}
 N 160 160 600 160 {lab=vss}
