@@ -348,10 +348,10 @@ N 1660 1920 1660 1980 {lab=vdd}
 N 1660 1980 1660 2080 {lab=vdd}
 N 1580 1980 1500 1980 {lab=pulse}
 C {lab_pin.sym} 1500 1980 0 0 {name=l24 lab=pulse}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1980 0 0 {name=MPE l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1980 0 0 {name=MPE l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1620 2010 1620 2050 {lab=pw}
 C {lab_wire.sym} 1620 2030 0 0 {name=l25 lab=pw}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2080 0 0 {name=MPW l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2080 0 0 {name=MPW l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1580 2080 1540 2080 {lab=hold_b}
 N 1540 2080 1540 2140 {lab=hold_b}
 N 1540 2140 1540 2200 {lab=hold_b}
@@ -373,8 +373,8 @@ N 1660 2200 1660 2300 {lab=vss}
 N 1660 2300 1660 2440 {lab=vss}
 T {MPE off during the pulse, from vlatch,
 the latch's own quiet rail} 1700 1960 0 0 0.2 0.2 {}
-T {MPW feedback pull-up, restores
-the rail within about 0.7 ns} 1700 2060 0 0 0.2 0.2 {}
+T {MPW feedback pull-up, 12 um restores
+the rail after the pulse at slow_cold} 1700 2060 0 0 0.2 0.2 {}
 T {MNW feedback pull-down} 1700 2180 0 0 0.2 0.2 {}
 T {MNE off during the pulse, so the
 switch never fights the latch} 1700 2280 0 0 0.2 0.2 {}

@@ -28,8 +28,8 @@ array set size {
     XMDP  {pmos  2 4 0.13}
     XMPI  {pmos  2 4 0.13}
     XMNI  {nmos  1 4 0.13}
-    XMPW  {pmos  2 4 0.13}
-    XMPE  {pmos  2 4 0.13}
+    XMPW  {pmos  3 4 0.13}
+    XMPE  {pmos  3 4 0.13}
     XMNW  {nmos  1 4 0.13}
     XMNE  {nmos  1 4 0.13}
 }
