@@ -12,6 +12,7 @@ C {ipin.sym} -200 2060 0 0 {name=p5 lab=pulse}
 C {ipin.sym} -200 1960 0 0 {name=p6 lab=pulse_b}
 C {ipin.sym} -200 -520 0 0 {name=p7 lab=pd}
 C {iopin.sym} 480 -480 0 0 {name=p8 lab=vtia}
+C {iopin.sym} 1520 1950 0 1 {name=p11 lab=vlatch}
 C {iopin.sym} -200 -560 0 1 {name=p9 lab=vdd}
 C {iopin.sym} 200 2440 0 1 {name=p10 lab=vss}
 T {main TIA} -200 -660 0 0 0.4 0.4 {}
@@ -63,16 +64,16 @@ N 0 -40 0 180 {lab=iin}
 N 0 180 0 380 {lab=iin}
 N 0 180 390 180 {lab=iin}
 N 0 380 390 380 {lab=iin}
-C {sg13g2_pr/rppd.sym} 420 180 1 0 {name=RF w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 180 1 0 {name=RF w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=2.0k}
 T {2.0 kOhm keeps the TIA above 1.55 kOhm
 where rppd runs 10% low} 460 110 0 0 0.2 0.2 {}
 N 450 180 700 180 {lab=tia_out}
 N 700 -40 700 180 {lab=tia_out}
 N 700 180 700 380 {lab=tia_out}
 N 700 380 450 380 {lab=tia_out}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 360 1 0 {name=MF l=0.3u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {20 um for the low gain at slow-NMOS cold,
-no wider as it loads the input} 490 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 360 1 0 {name=MF l=0.3u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {24 um keeps the strong burst under 300 Ohm
+at sf cold; wider loads the input} 490 390 0 0 0.2 0.2 {}
 N 420 380 420 500 {lab=vss}
 N 420 340 420 300 {lab=hold}
 N 420 300 800 300 {lab=hold}
@@ -185,13 +186,13 @@ N 0 1160 0 1380 {lab=inr}
 N 0 1380 0 1580 {lab=inr}
 N 0 1380 390 1380 {lab=inr}
 N 0 1580 390 1580 {lab=inr}
-C {sg13g2_pr/rppd.sym} 420 1380 1 0 {name=RFR w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 1380 1 0 {name=RFR w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=2.0k}
 T {copy of RF} 460 1320 0 0 0.2 0.2 {}
 N 450 1380 700 1380 {lab=tia_ref}
 N 700 1160 700 1380 {lab=tia_ref}
 N 700 1380 700 1580 {lab=tia_ref}
 N 700 1580 450 1580 {lab=tia_ref}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1560 1 0 {name=MFR l=0.3u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1560 1 0 {name=MFR l=0.3u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {copy of MF} 490 1590 0 0 0.2 0.2 {}
 N 420 1580 420 1700 {lab=vss}
 N 420 1540 420 1500 {lab=hold}
@@ -273,9 +274,11 @@ N 440 1960 440 2060 {lab=pulse_b}
 N 440 2060 480 2060 {lab=pulse_b}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 2060 0 0 {name=MSN l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 2060 2 1 {name=MSP l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MSN, MSP settle hold
-within the pulse
-at slow_cold} 160 2200 0 0 0.2 0.2 {}
+T {MSN passes prep to hold,
+8 um settle it within
+the pulse at slow_cold} 160 2200 0 0 0.2 0.2 {}
+T {MSP twice MSN
+for the holes} 400 2270 0 0 0.2 0.2 {}
 N 320 2060 360 2060 {lab=vss}
 N 360 2060 360 2440 {lab=vss}
 N 520 2060 560 2060 {lab=vdd}
@@ -306,9 +309,9 @@ N 720 2220 760 2220 {lab=vss}
 N 760 2220 760 2440 {lab=vss}
 N 680 2220 640 2220 {lab=pulse_b}
 C {lab_pin.sym} 640 2220 0 0 {name=l22 lab=pulse_b}
-T {MDP, MDN: half-size
-shorted dummies against
-injected charge} 580 2330 0 0 0.2 0.2 {}
+T {MDP half of MSP, shorted,
+takes its injected charge} 580 2330 0 0 0.2 0.2 {}
+T {MDN half of MSN, shorted} 580 2390 0 0 0.2 0.2 {}
 N 960 2140 960 2170 {lab=hold}
 C {sg13g2_pr/cap_cmim.sym} 960 2200 0 0 {name=CH model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 T {6 um square, small, so the
@@ -317,9 +320,9 @@ T {6 um square, small, so the
 N 960 2230 960 2440 {lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2060 0 0 {name=MPI l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2220 0 0 {name=MNI l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MPI, MNI: sense,
-drive 72 um of
-PMOS gate} 1280 2170 0 0 0.2 0.2 {}
+T {MPI senses hold from vdd,
+drives the gain-drop enables} 1290 2030 0 0 0.2 0.2 {}
+T {MNI half of MPI} 1290 2230 0 0 0.2 0.2 {}
 N 1180 2060 1140 2060 {lab=hold}
 N 1140 2060 1140 2140 {lab=hold}
 N 1140 2140 1140 2220 {lab=hold}
@@ -338,17 +341,17 @@ N 1220 2090 1220 2140 {lab=hold_b}
 N 1220 2140 1220 2190 {lab=hold_b}
 N 1220 2140 1540 2140 {lab=hold_b}
 C {lab_wire.sym} 1400 2140 0 0 {name=l23 lab=hold_b}
-N 1620 1920 1620 1950 {lab=vdd}
+N 1520 1950 1620 1950 {lab=vlatch}
 N 1620 1980 1660 1980 {lab=vdd}
 N 1620 2080 1660 2080 {lab=vdd}
 N 1660 1920 1660 1980 {lab=vdd}
 N 1660 1980 1660 2080 {lab=vdd}
 N 1580 1980 1500 1980 {lab=pulse}
 C {lab_pin.sym} 1500 1980 0 0 {name=l24 lab=pulse}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1980 0 0 {name=MPE l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1980 0 0 {name=MPE l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1620 2010 1620 2050 {lab=pw}
 C {lab_wire.sym} 1620 2030 0 0 {name=l25 lab=pw}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2080 0 0 {name=MPW l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2080 0 0 {name=MPW l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1580 2080 1540 2080 {lab=hold_b}
 N 1540 2080 1540 2140 {lab=hold_b}
 N 1540 2140 1540 2200 {lab=hold_b}
@@ -368,6 +371,10 @@ N 1620 2200 1660 2200 {lab=vss}
 N 1620 2300 1660 2300 {lab=vss}
 N 1660 2200 1660 2300 {lab=vss}
 N 1660 2300 1660 2440 {lab=vss}
-T {feedback, off during the pulse so the
-switch never fights it, restores the
-rail within about 0.7 ns at slow_cold} 1700 2200 0 0 0.2 0.2 {}
+T {MPE off during the pulse, from vlatch,
+the latch's own quiet rail} 1700 1960 0 0 0.2 0.2 {}
+T {MPW feedback pull-up, 12 um restores
+the rail after the pulse at slow_cold} 1700 2060 0 0 0.2 0.2 {}
+T {MNW feedback pull-down} 1700 2180 0 0 0.2 0.2 {}
+T {MNE off during the pulse, so the
+switch never fights the latch} 1700 2280 0 0 0.2 0.2 {}
