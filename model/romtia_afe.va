@@ -5,9 +5,7 @@
 module romtia_afe_va(iin, outp, outn, vgain, start, track, pd, vdd, vss);
     inout iin, outp, outn, vgain, start, track, pd, vdd, vss;
     electrical iin, outp, outn, vgain, start, track, pd, vdd, vss;
-
-    // start and track are ports only: the bench moves vgain at the start edge
-    electrical gain, wake, high_out, high_rate, low_out, low_rate;
+    electrical prep, delayed, pulse, hold, gain, wake, high_out, high_rate, low_out, low_rate;
 
     // Defaults are the typical fit of the model bench, tia_core extracted
     // (signoff sim signoff/romtia.toml model --corner typical). The dark
@@ -15,11 +13,11 @@ module romtia_afe_va(iin, outp, outn, vgain, start, track, pd, vdd, vss);
     parameter real zt_high = 4841.1 from (0:inf);
     parameter real fn_high = 819.67e6 from (0:inf);
     parameter real q_high = 0.71979 from (0:inf);
-    parameter real zt_low = 122.96 from (0:inf);
+    parameter real zt_low = 137.08 from (0:inf);
     parameter real fn_low = 1900.6e6 from (0:inf);
     parameter real q_low = 0.54132 from (0:inf);
-    parameter real tau_to_high = 0.38266e-9 from (0:inf);
-    parameter real tau_to_low = 0.20052e-9 from (0:inf);
+    parameter real tau_to_high = 0.29591e-9 from (0:inf);
+    parameter real tau_to_low = 0.16144e-9 from (0:inf);
     parameter real tau_wake = 4.3028e-9 from (0:inf);
     parameter real vcm = 0.37961;
     parameter real offset_high = 0;
@@ -28,32 +26,84 @@ module romtia_afe_va(iin, outp, outn, vgain, start, track, pd, vdd, vss);
     parameter real vin = 0.49467;
     parameter real rin = 20 from (0:inf);
     parameter real rout = 20 from (0:inf);
-    parameter real gain_share = 0.5 from (0:1);
-    parameter real gain_width = 0.02 from (0:inf);
-    parameter real pd_width = 0.02 from (0:inf);
 
-    // state capacitance of the gain and wake nodes
+    // prepare, monostable and hold
+    parameter real r_prep = 500.2 from (0:inf);
+    parameter real c_prep = 20.053e-12 from (0:inf);
+    parameter real pulse_width = 0.66867e-9 from (0:inf);
+    parameter real r_delay = 4e3 from (0:inf);
+    parameter real tau_gate = 0.26055e-9 from (0:inf);
+    parameter real tau_switch = 0.10695e-9 from (0:inf);
+    parameter real tau_latch = 0.2e-9 from (0:inf);
+    parameter real latch_share = 0.5 from (0:1);
+    parameter real latch_width = 0.02 from (0:inf);
+    parameter real logic_width = 0.02 from (0:inf);
+    parameter real hold_start = 0 from [0:1];
+
+    // The hold node loses about 1.5% of the step to prep's 20 pF.
+    parameter real c_hold = 0.3e-12 from (0:inf);
+
+    // state capacitance of the pulse, gain and wake nodes
     parameter real cstate = 1e-12 from (0:inf);
 
-    real supply, light, gain_target, toward_low, tau_gain, wake_target;
+    real supply, light, c_delay, started, late, tracking, down, trigger, closed;
+    real threshold, rail, gain_target, toward_low, tau_gain, wake_target;
     real held, awake, w_high, w_low, signal, offset, target_p, target_n;
+
+    analog function real step;
+        input x, width;
+        real x, width;
+        step = 0.5 * (1 + tanh(x / (2 * width)));
+    endfunction
 
     analog begin
         supply = V(vdd, vss);
+        threshold = latch_share * supply;
 
         // input node at the TIA's input level
         I(iin, vss) <+ (V(iin, vss) - vin) / rin;
         light = (V(iin, vss) - vin) / rin;
 
-        // held gain: 0 high, 1 low
-        gain_target = 0.5 * (1 + tanh((V(vgain, vss) - gain_share * supply) / (2 * gain_width)));
-        toward_low = 0.5 * (1 + tanh((gain_target - V(gain)) / 0.01));
+        // prepare: vgain charges Cprep through Rprep
+        I(vgain, prep) <+ V(vgain, prep) / r_prep;
+        I(prep, vss) <+ ddt(c_prep * V(prep, vss));
+
+        // monostable: start gated by its delayed, inverted copy
+        // The delayed copy crosses half the supply one pulse width after start.
+        c_delay = pulse_width / (r_delay * ln(2));
+        I(start, delayed) <+ V(start, delayed) / r_delay;
+        I(delayed, vss) <+ ddt(c_delay * V(delayed, vss));
+        started = step(V(start, vss) - 0.5 * supply, logic_width);
+        late = step(V(delayed, vss) - 0.5 * supply, logic_width);
+        tracking = step(V(track, vss) - 0.5 * supply, logic_width);
+        down = step(V(pd, vss) - 0.5 * supply, logic_width);
+        trigger = (1 - down) * (1 - (1 - tracking) * (1 - started * (1 - late)));
+
+        // the monostable's gates as one RC: 1 closes the switch
+        I(pulse) <+ ddt(cstate * V(pulse)) + (V(pulse) - trigger) * cstate / tau_gate;
+        closed = V(pulse);
+
+        // hold: follows prep through the switch while the pulse is high, latched to the nearer rail after it
+        // A latch has no defined operating point, so there (op, or the first
+        // point of a transient) it sits at hold_start, as .ic sets the
+        // transistors' hold node.
+        if (analysis("static") || $abstime <= 0)
+            rail = hold_start * supply;
+        else
+            rail = supply * step(V(hold, vss) - threshold, latch_width);
+        I(prep, hold) <+ closed * V(prep, hold) * c_hold / tau_switch;
+        I(hold, vss) <+ ddt(c_hold * V(hold, vss));
+        I(hold, vss) <+ (1 - closed) * (V(hold, vss) - rail) * c_hold / tau_latch;
+
+        // gain from the hold node: 0 high, 1 low
+        gain_target = step(V(hold, vss) - threshold, latch_width);
+        toward_low = step(gain_target - V(gain), 0.005);
         tau_gain = tau_to_high + toward_low * (tau_to_low - tau_to_high);
         I(gain) <+ ddt(cstate * V(gain)) + (V(gain) - gain_target) * cstate / tau_gain;
         held = V(gain);
 
         // power-down: 1 awake, 0 down
-        wake_target = 0.5 * (1 - tanh((V(pd, vss) - 0.5 * supply) / (2 * pd_width)));
+        wake_target = 1 - down;
         I(wake) <+ ddt(cstate * V(wake)) + (V(wake) - wake_target) * cstate / tau_wake;
         awake = V(wake);
 

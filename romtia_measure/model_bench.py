@@ -82,9 +82,18 @@ def simulate(folder, name, deck):
     return cpu
 
 
-def write_pattern(folder, name, held):
+def write_pattern(folder, name, light_file=False):
+    """The sequence's sources as the datasheet drives the chip: the next gain at each payload start.
+
+    With light_file, the photocurrent is read from a table beside the deck.
+    """
+    bursts = patterns.sequence(name)
     path = folder / f"{name}.spice"
-    path.write_text(patterns.stimulus(patterns.sequence(name), name, held=held))
+    table = None
+    if light_file:
+        table = f"{name}_light.txt"
+        (folder / table).write_text(patterns.light_table(bursts))
+    path.write_text(patterns.stimulus(bursts, name, light_file=table))
     return path
 
 
@@ -100,10 +109,11 @@ def characterise(folder):
     """Transistor records of the corner, and the CPU seconds and span of one burst."""
     for name, title in (("char_ac", "transfer, then ac at both gains"),
                         ("char_switch", "gain switch each way"),
+                        ("char_transfer", "prepare, transfer and strong levels"),
                         ("char_wake", "wake-up from a short power-down")):
         simulate(folder, name, transistor_deck(f"romtia_afe {title}", BODIES / f"{name}.spice"))
 
-    pattern = write_pattern(folder, "single", held=False)
+    pattern = write_pattern(folder, "single")
     cpu = simulate(folder, "char_burst", transistor_deck(
         "romtia_afe one weak burst", ROOT / "benches" / "bursts.spice", [pattern]))
     span = patterns.sequence("single")[-1].end + 4e-9
@@ -119,21 +129,27 @@ def model_bandwidth(folder, parameters):
     return fit.bandwidth(table["time"], table["zt"])
 
 
-def run_model(folder, parameters):
-    """The fitted model's bits over the long sequence, its CPU seconds and span."""
-    pattern = write_pattern(folder, "model", held=True)
-    cpu = simulate(folder, "model_bursts", model_deck(
-        "romtia_afe model, 100 bursts", BODIES / "model_bursts.spice", parameters, [pattern]))
-    span = patterns.sequence("model")[-1].end + 4e-9
-    bits, eye, _ = decide(folder / "model_bursts.txt", "model")
-    return bits, eye, cpu, span
+def run_model(folder, parameters, name, deck, title):
+    """The fitted model's bits over a sequence, its smallest eye, CPU seconds and span.
+
+    The hold node starts at the other gain, as in the transistors' burst benches.
+    """
+    bursts = patterns.sequence(name)
+    pattern = write_pattern(folder, name, light_file=True)
+    start = dict(parameters, hold_start=patterns.initial_hold_share(bursts))
+    cpu = simulate(folder, deck, model_deck(f"romtia_afe model, {title}", BODIES / f"{deck}.spice",
+                                            start, [pattern]))
+    bits, eye, _ = decide(folder / f"{deck}.txt", name)
+    return bits, eye, cpu, bursts[-1].end + 4e-9
 
 
 UNITS = {"zt_high": ("ohm", 1), "zt_low": ("ohm", 1), "fn_high": ("mhz", 1e-6),
          "fn_low": ("mhz", 1e-6), "q_high": ("", 1), "q_low": ("", 1),
          "tau_to_high": ("ns", 1e9), "tau_to_low": ("ns", 1e9), "tau_wake": ("ns", 1e9),
          "vcm": ("v", 1), "offset_high": ("mv", 1e3), "offset_low": ("mv", 1e3),
-         "vout_pd": ("v", 1), "vin": ("v", 1)}
+         "vout_pd": ("v", 1), "vin": ("v", 1), "r_prep": ("ohm", 1), "c_prep": ("pf", 1e12),
+         "pulse_width": ("ns", 1e9), "tau_gate": ("ns", 1e9), "tau_switch": ("ns", 1e9),
+         "tau_latch": ("ns", 1e9), "latch_share": ("", 1), "latch_width": ("v", 1)}
 
 
 def show(name, value):
@@ -156,6 +172,8 @@ def main(argv=None):
                 unit, scale = UNITS[name]
                 show(f"fit_{name}_{unit}".rstrip("_"), value * scale)
         bandwidth = model_bandwidth(folder, parameters)
+        show("transistor_zt_low_ac_ohm", extra["zt_low_ac_ohm"])
+        show("transistor_hold_delay_ns", extra["hold_delay_s"] * 1e9)
         show("transistor_bw_high_mhz", extra["bw_high_hz"] * 1e-6)
         show("model_bw_high_mhz", bandwidth * 1e-6)
         show("bw_error_pct", abs(bandwidth / extra["bw_high_hz"] - 1) * 100)
@@ -165,9 +183,13 @@ def main(argv=None):
             for reason in extra["unsettled"]:
                 print(f"not settled within the record, {reason}", flush=True)
             show("bits_ok", 0)
+            show("datasheet_drive_bits", 0)
             return 0
 
-        bits, eye, model_cpu, model_span = run_model(folder, parameters)
+        bits, eye, model_cpu, model_span = run_model(
+            folder, parameters, "model", "model_bursts", "100 bursts")
+        datasheet_bits, datasheet_eye, _, _ = run_model(
+            folder, parameters, "datasheet", "model_datasheet", "weak, strong and weak bursts")
     except (MeasureError, SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -178,6 +200,8 @@ def main(argv=None):
     show("transistor_burst_eye_mv", transistor_eye * 1e3)
     show("eye_min_mv", eye * 1e3)
     show("bits_ok", bits)
+    show("datasheet_drive_bits", datasheet_bits)
+    show("datasheet_drive_eye_mv", datasheet_eye * 1e3)
     show("cpu_ratio", (model_cpu / model_span) / (transistor_cpu / transistor_span))
     return 0
 

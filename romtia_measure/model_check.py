@@ -55,7 +55,7 @@ def main(argv=None):
     folder.mkdir(exist_ok=True)
     try:
         model_bench.spiceinit(folder)
-        pattern = model_bench.write_pattern(folder, "model", held=False)
+        pattern = model_bench.write_pattern(folder, "model")
         cpu = model_bench.simulate(folder, "bursts", model_bench.transistor_deck(
             "romtia_afe, the model's 100 bursts", model_bench.ROOT / "benches" / "bursts.spice",
             [pattern], header=run / "header.spice", netlist=run / "cells.spice"))

@@ -142,38 +142,39 @@ def vgain_points(bursts):
     return points
 
 
-def held_gain_points(bursts):
-    """The held gain itself, stepped at each start edge, for the model."""
-    points = [(0.0, initial_hold_share(bursts))]
-    level = points[0][1]
-    for burst in bursts:
-        new = GAIN_SHARE[burst.kind]
-        points += [(burst.start, level), (burst.start + DIGITAL_EDGE, new)]
-        level = new
-    return points
-
-
 def initial_hold_share(bursts):
     """The hold node starts at the other gain, so the first edge switches it."""
     return 1.0 - GAIN_SHARE[bursts[0].kind]
 
 
-def stimulus(bursts, name, held=False, clocked=False):
+def light_table(bursts):
+    """Photocurrent as the time and value lines that ngspice's filesource reads."""
+    return "".join(f"{t:.7e} {v:.6g}\n" for t, v in photocurrent_points(bursts))
+
+
+def stimulus(bursts, name, clocked=False, light_file=None):
     """ngspice sources for a burst sequence; gain and start scale with {vdd}.
 
-    With held, vgain carries the held gain as the model takes it. With clocked,
-    the start edges are start_req of romtia, held for one clock cycle, and the
-    clock, reset and power-down request are added.
+    With clocked, the start edges are start_req of romtia, held for one clock
+    cycle, and the clock, reset and power-down request are added. With
+    light_file, the photocurrent comes from that file, written by light_table.
     """
     per_line = 8 if len(bursts) > 3 else None
-    gain = held_gain_points(bursts) if held else vgain_points(bursts)
+    gain = vgain_points(bursts)
     start = start_points(bursts, CLOCK_PERIOD) if clocked else start_points(bursts)
+    if light_file:
+        # ngspice looks up a PWL point from the first one at every step, so a
+        # long sequence spends most of a fast model's time there
+        light = [f"alight %id([0 iin]) light_source",
+                 f'.model light_source filesource(file="{light_file}" amploffset=[0] amplscale=[1])']
+    else:
+        light = [f"ipd 0 iin {_pwl(photocurrent_points(bursts), per_line=per_line)}"]
     lines = [
         f"* {name}: written by python3 -m romtia_measure.patterns, do not edit",
         f".param hold_start_share={initial_hold_share(bursts):g}",
         f".param stop_time={bursts[-1].end + 4e-9:.4e}",
         ".csparam stop_time={stop_time}",
-        f"ipd 0 iin {_pwl(photocurrent_points(bursts), per_line=per_line)}",
+        *light,
         f"vstart_source start_source 0 {_pwl(start, True, per_line)}",
         f"vgain_source vgain_source 0 {_pwl(gain, True, per_line)}",
     ]
@@ -204,6 +205,8 @@ SEQUENCES["model"] = (
     [(17 * k) % 127 + 1 for k in range(MODEL_BURSTS)],
 )
 SEQUENCES["single"] = (["weak"], [0x2A])
+# burst_long's bursts with start edges from the bench, for the model
+SEQUENCES["datasheet"] = SEQUENCES["burst_long"]
 
 
 def sequence(name):

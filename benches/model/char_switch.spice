@@ -30,14 +30,18 @@ xlow_dark iin_low_dark outp_low_dark outn_low_dark gain_low start_source track p
 
 .control
 set num_threads=1
-save vdd v(xhigh_lit.start)
+save vdd v(xhigh_lit.start) v(xhigh_lit.xafe.pulse)
+save v(xhigh_lit.xafe.xtia.hold) v(xlow_lit.xafe.xtia.hold)
 save outp_high_lit outn_high_lit outp_high_dark outn_high_dark
 save outp_low_lit outn_low_lit outp_low_dark outn_low_dark
 tran 5p 40n 0 20p
 let start = v(xhigh_lit.start)
+let pulse = v(xhigh_lit.xafe.pulse)
+let hold_high = v(xhigh_lit.xafe.xtia.hold)
+let hold_low = v(xlow_lit.xafe.xtia.hold)
 let zt_high = (v(outp_high_lit) - v(outn_high_lit) - v(outp_high_dark) + v(outn_high_dark)) / 10u
 let zt_low = (v(outp_low_lit) - v(outn_low_lit) - v(outp_low_dark) + v(outn_low_dark)) / 30u
 set wr_singlescale
 set wr_vecnames
-wrdata char_switch.txt vdd start zt_high zt_low
+wrdata char_switch.txt vdd start pulse hold_high hold_low zt_high zt_low
 .endc

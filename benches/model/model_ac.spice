@@ -1,8 +1,10 @@
 * model at high gain, small signal, after the model's subcircuit
+* track closes the switch, so vgain sets the gain in the operating point.
 vsupply vdd 0 {vdd}
-ipd 0 iin dc 0 ac 1
-xdut iin outp outn gain 0 0 0 vdd afe_bench
 vgain gain 0 0
+vtrack track 0 {vdd}
+ipd 0 iin dc 0 ac 1
+xdut iin outp outn gain 0 track 0 vdd afe_bench
 
 .control
 set num_threads=1
