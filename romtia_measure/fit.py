@@ -271,7 +271,11 @@ def chord(times, light, response):
         raise MeasureError("fewer than two plateaus at each light level")
     mean = {side: [sum(column) / len(column) for column in zip(*pairs)]
             for side, pairs in levels.items()}
-    return (mean[True][1] - mean[False][1]) / (mean[True][0] - mean[False][0])
+    swing = mean[True][1] - mean[False][1]
+    spread = max(max(v for _, v in pairs) - min(v for _, v in pairs) for pairs in levels.values())
+    if spread > SETTLE_TOLERANCE * abs(swing):
+        raise Unsettled("the plateaus of one light level differ")
+    return swing / (mean[True][0] - mean[False][0])
 
 
 _VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -363,9 +367,13 @@ def fit(folder):
     r_prep, c_prep = prepare_rc(times, transfer["pin"], transfer["prep"], transfer["current"],
                                 transfer_edge)
     after = [k for k, time in enumerate(times) if time > transfer_edge]
-    zt_strong = chord([times[k] for k in after], [transfer["light"][k] for k in after],
-                      [transfer["diff"][k] for k in after])
-    if (zt_strong > 0) != (low["zt"] > 0):
+    try:
+        zt_strong = chord([times[k] for k in after], [transfer["light"][k] for k in after],
+                          [transfer["diff"][k] for k in after])
+    except Unsettled as error:
+        unsettled.append(f"strong levels: {error}")
+        zt_strong = None
+    if zt_strong is not None and (zt_strong > 0) != (low["zt"] > 0):
         raise MeasureError("the strong levels and the ac record give low gain opposite signs")
 
     # wake-up and the output level in power-down

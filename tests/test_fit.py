@@ -462,6 +462,33 @@ def test_chord_leaves_out_the_first_period():
     assert found > 137.0 * 0.97
 
 
+def test_chord_notes_levels_that_still_move():
+    times, light, response = strong_levels(137.0)
+    # the plateaus span about 40 ns, and 5% of the swing is 1.85 mV
+    slow = [r + 0.001 * t / 50e-9 for t, r in zip(times, response)]
+    assert fit.chord(times, light, slow) == pytest.approx(137.0, rel=0.01)
+    drifting = [r + 0.004 * t / 50e-9 for t, r in zip(times, response)]
+    with pytest.raises(fit.Unsettled):
+        fit.chord(times, light, drifting)
+
+
+def test_fit_notes_strong_levels_that_do_not_settle(tmp_path):
+    write_records(tmp_path)
+    path = tmp_path / "char_transfer.txt"
+    lines = path.read_text().splitlines()
+    rows = [lines[0]]
+    for line in lines[1:]:
+        fields = line.split()
+        t = float(fields[0])
+        # the starved front end swings on its own
+        fields[7] = f"{float(fields[7]) + 0.02 * math.sin(t * 2 * math.pi / 13e-9):.9e}"
+        rows.append(" ".join(fields))
+    path.write_text("\n".join(rows) + "\n")
+    parameters, extra = fit.fit(tmp_path)
+    assert parameters["zt_low"] is None
+    assert len(extra["unsettled"]) == 1 and "strong levels" in extra["unsettled"][0]
+
+
 def test_chord_refuses_short_or_garbled():
     times, light, response = strong_levels(137.0, periods=1)
     with pytest.raises(MeasureError):
