@@ -231,7 +231,7 @@ def switch_time_constant(tau_gate, pulse_width, hold_delay, supply):
 
     low, high = 1e-13, 1e-8
     if mean_crossing(low) is None or mean_crossing(low) > hold_delay:
-        raise MeasureError("the hold node crosses before the model's pulse allows")
+        raise MeasureError("the record's hold node crosses before the model's pulse can move it")
     for _ in range(40):
         middle = math.sqrt(low * high)
         crossed = mean_crossing(middle)
@@ -248,8 +248,9 @@ def chord(times, light, response):
     """Transimpedance between the two light levels of a square wave, as an eye sees it.
 
     Each plateau between two crossings of the mid level is averaged over a
-    quarter of it near its end. The first period is left out while the response settles,
-    and so is the plateau that the record cuts off.
+    quarter of it near its end. The first period is left out while the
+    response settles, and so is the plateau that the record cuts off. Levels
+    whose plateaus differ by more than the settling band have not settled.
     """
     if len(times) != len(light) or len(times) != len(response):
         raise MeasureError("light and response differ in length")
