@@ -4,11 +4,13 @@
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* vtia and vlatch through the front end's supply filter
+* vtia, vlatch and vgd through the front end's supply filter
 xrtia vdd vtia vss rppd w=5e-6 l=1e-6 m=1 b=0
 xctia vtia vss cap_cmim w=50e-6 l=50e-6 m=24
 xrlatch vdd vlatch vss rppd w=4e-6 l=4.2e-6 m=1 b=0
 xclatch vlatch vss cap_cmim w=58e-6 l=58e-6 m=4
+xrgd vdd vgd vss rppd w=10e-6 l=1.65e-6 m=1 b=0
+xcgd vgd vss cap_cmim w=58e-6 l=58e-6 m=10
 
 * controls: powered up, hold switch closed on a prepared level of 0 V (high gain)
 vpd pd_source 0 0
@@ -29,7 +31,7 @@ cpd iin 0 0.5p
 xcout tia_out vss cap_cmim w=6.83e-6 l=6.83e-6 m=1
 xcref tia_ref vss cap_cmim w=6.83e-6 l=6.83e-6 m=1
 
-xdut iin tia_out tia_ref prep pulse pulse_b pd vtia vlatch vdd vss tia_core
+xdut iin tia_out tia_ref prep pulse pulse_b pd vtia vlatch vgd vdd vss tia_core
 
 .control
 set num_threads=1

@@ -7,6 +7,7 @@ E {}
 C {iopin.sym} -120 -140 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 280 0 0 0 {name=p2 lab=vtia}
 C {iopin.sym} 720 0 0 0 {name=p4 lab=vlatch}
+C {iopin.sym} 1160 0 0 0 {name=p5 lab=vgd}
 C {iopin.sym} -120 160 0 1 {name=p3 lab=vss}
 N -120 -140 0 -140 {lab=vdd}
 N 0 -140 0 -90 {lab=vdd}
@@ -36,3 +37,17 @@ T {20 pF: the top-up after a transfer
 droops it too little to slow the switch} 720 50 0 0 0.2 0.2 {}
 N 600 90 600 160 {lab=vss}
 N 160 160 600 160 {lab=vss}
+N 440 -140 880 -140 {lab=vdd}
+N 880 -140 880 -90 {lab=vdd}
+C {sg13g2_pr/rppd.sym} 880 -60 0 0 {name=RG w=10e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=50}
+T {gain-drop rail: 0.2 mA at low gain,
+small enough a drop not to slow the switch} 940 -110 0 0 0.2 0.2 {}
+N 880 -30 880 0 {lab=vgd}
+N 880 0 1040 0 {lab=vgd}
+N 1040 0 1160 0 {lab=vgd}
+N 1040 0 1040 30 {lab=vgd}
+C {sg13g2_pr/cap_cmim.sym} 1040 60 0 0 {name=CG model=cap_cmim w=58e-6 l=58e-6 m=10 spiceprefix=X}
+T {50 pF, corner near 64 MHz with RG,
+the headers' ripple cut about 2x} 1160 50 0 0 0.2 0.2 {}
+N 1040 90 1040 160 {lab=vss}
+N 600 160 1040 160 {lab=vss}

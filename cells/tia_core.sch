@@ -13,11 +13,12 @@ C {ipin.sym} -200 1960 0 0 {name=p6 lab=pulse_b}
 C {ipin.sym} -200 -520 0 0 {name=p7 lab=pd}
 C {iopin.sym} 480 -480 0 0 {name=p8 lab=vtia}
 C {iopin.sym} 1520 1950 0 1 {name=p11 lab=vlatch}
-C {iopin.sym} -200 -560 0 1 {name=p9 lab=vdd}
+C {iopin.sym} -200 -560 0 1 {name=p12 lab=vgd}
+C {iopin.sym} -200 -620 0 1 {name=p9 lab=vdd}
 C {iopin.sym} 200 2440 0 1 {name=p10 lab=vss}
 T {main TIA} -200 -660 0 0 0.4 0.4 {}
 T {gain-drop load} 1000 -660 0 0 0.4 0.4 {}
-N -200 -560 1020 -560 {lab=vdd}
+N -200 -560 1020 -560 {lab=vgd}
 N -200 -520 220 -520 {lab=pd}
 N 220 -520 940 -520 {lab=pd}
 N 220 -520 220 -300 {lab=pd}
@@ -85,16 +86,17 @@ N 280 500 320 500 {lab=vss}
 N 320 500 420 500 {lab=vss}
 N 420 500 1020 500 {lab=vss}
 C {lab_pin.sym} 280 500 0 0 {name=l3 lab=vss}
-N 1020 -560 1020 -460 {lab=vdd}
-N 1020 -460 1020 -430 {lab=vdd}
-N 1020 -400 1060 -400 {lab=vdd}
-N 1060 -400 1060 -460 {lab=vdd}
-N 1060 -460 1020 -460 {lab=vdd}
+N 1020 -560 1020 -460 {lab=vgd}
+N 1020 -460 1020 -430 {lab=vgd}
+N 1020 -400 1060 -400 {lab=vgd}
+N 1060 -400 1060 -460 {lab=vgd}
+N 1060 -460 1020 -460 {lab=vgd}
 N 940 -520 940 -400 {lab=pd}
 N 940 -400 980 -400 {lab=pd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -400 0 0 {name=MPHG l=0.13u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {header from vdd keeps the load current out
-of the supply filter, so vtia holds across gains} 1080 -440 0 0 0.2 0.2 {}
+T {header on vgd, a filtered rail of its own:
+its load current stays off vtia, so vtia holds
+across gains, and its ripple stays off tia_out} 1080 -440 0 0 0.2 0.2 {}
 N 1020 -370 1020 -330 {lab=vdm_g}
 N 1020 -330 1020 -290 {lab=vdm_g}
 N 1020 -260 1060 -260 {lab=vdm_g}
@@ -132,8 +134,8 @@ N 1060 260 1020 260 {lab=vss}
 N 1020 230 1020 260 {lab=vss}
 N 1020 260 1020 500 {lab=vss}
 T {replica TIA, a copy of the main one for supply rejection and matched layout} -200 560 0 0 0.4 0.4 {}
-N 200 640 1020 640 {lab=vdd}
-C {lab_pin.sym} 200 640 0 0 {name=l8 lab=vdd}
+N 200 640 1020 640 {lab=vgd}
+C {lab_pin.sym} 200 640 0 0 {name=l8 lab=vgd}
 N 160 680 220 680 {lab=pd}
 N 220 680 940 680 {lab=pd}
 N 220 680 220 900 {lab=pd}
@@ -206,11 +208,11 @@ N -120 1700 320 1700 {lab=vss}
 N 320 1700 420 1700 {lab=vss}
 N 420 1700 1020 1700 {lab=vss}
 C {lab_pin.sym} -160 1700 0 0 {name=l14 lab=vss}
-N 1020 640 1020 740 {lab=vdd}
-N 1020 740 1020 770 {lab=vdd}
-N 1020 800 1060 800 {lab=vdd}
-N 1060 800 1060 740 {lab=vdd}
-N 1060 740 1020 740 {lab=vdd}
+N 1020 640 1020 740 {lab=vgd}
+N 1020 740 1020 770 {lab=vgd}
+N 1020 800 1060 800 {lab=vgd}
+N 1060 800 1060 740 {lab=vgd}
+N 1060 740 1020 740 {lab=vgd}
 N 940 680 940 800 {lab=pd}
 N 940 800 980 800 {lab=pd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=MPHGR l=0.13u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -55,7 +55,7 @@ array set capacitor {
 
 # MOS nets: drain gate source bulk
 array set nets {
-    XMPHG {vdm_g pd vdd vdd}
+    XMPHG {vdm_g pd vgd vgd}
     XMPH  {vdm pd vtia vtia}
     XMP1  {tia_out iin vdm vdm}
     XMN1  {tia_out iin vss vss}
@@ -64,7 +64,7 @@ array set nets {
     XMPL  {tia_out tia_out vgm vdm_g}
     XMNL  {tia_out tia_out sgm vss}
     XMNG  {sgm hold vss vss}
-    XMPHGR {vdr_g pd vdd vdd}
+    XMPHGR {vdr_g pd vgd vgd}
     XMPHR {vdr pd vtia vtia}
     XMP1R {tia_ref inr vdr vdr}
     XMN1R {tia_ref inr vss vss}
@@ -114,7 +114,7 @@ set sections {
     {XCH}
     {{XMPI XMPW XMPE} {XMNI XMNW XMNE}}
 }
-set ports {iin tia_out tia_ref prep pulse pulse_b pd vtia vlatch vdd vss}
+set ports {iin tia_out tia_ref prep pulse pulse_b pd vtia vlatch vgd vdd vss}
 # vdd runs above vtia, as both feed the pair rows on the left
 set rails {vtia top vdd top2 vss bottom}
 # The outputs take the top track and the inputs the bottom one, so that the
@@ -128,7 +128,7 @@ set leads {iin {10.0 40.0 1.2}}
 # XCPDR sits level with the inr track, so that its pad needs no wire of its own
 set cap_pads {XCPDR inr}
 # nets carrying the supply current get a wire for every third column, the rest one wire
-set supplies {vtia vdd vss vdm vdr vdm_g vdr_g}
+set supplies {vtia vdd vss vgd vdm vdr vdm_g vdr_g}
 
 # wiring sizes (um)
 set gap 1.2

@@ -4,8 +4,8 @@
 
 xprepare vgain prep vss prepare
 xmono start track pd pulse pulse_b vdd vss monostable
-xfilter vdd vtia vlatch vss supply_filter
-xtia iin tia_out tia_ref prep pulse pulse_b pd vtia vlatch vdd vss tia_core
+xfilter vdd vtia vlatch vgd vss supply_filter
+xtia iin tia_out tia_ref prep pulse pulse_b pd vtia vlatch vgd vdd vss tia_core
 xpair tia_out tia_ref pair_p pair_n nbias vdd vss diffpair
 xfollow pair_p pair_n outp outn nbias vdd vss followers
 xbias pd nbias pbias vtia vss bias

@@ -30,8 +30,8 @@ cpd iin 0 0.5p
 cout tia_out 0 70f
 cref tia_ref 0 70f
 
-xfilter_1 vdd vtia_1 vlatch_1 vss supply_filter
-x1 iin tia_out tia_ref prep pulse pulse_b pd vtia_1 vlatch_1 vdd vss tia_core
+xfilter_1 vdd vtia_1 vlatch_1 vgd_1 vss supply_filter
+x1 iin tia_out tia_ref prep pulse pulse_b pd vtia_1 vlatch_1 vgd_1 vdd vss tia_core
 
 * two more copies for the loop two-port, iin and tia_out held at the dark levels of x1
 cpd2 iin2 0 0.5p
@@ -41,15 +41,15 @@ ein2 ein2 0 iin 0 1
 eout2 eout2 0 tia_out 0 1
 vin2 iin2 ein2 dc 0 ac 1
 vout2 out2 eout2 dc 0 ac 0
-xfilter_2 vdd vtia_2 vlatch_2 vss supply_filter
-x2 iin2 out2 ref2 prep pulse pulse_b pd vtia_2 vlatch_2 vdd vss tia_core
+xfilter_2 vdd vtia_2 vlatch_2 vgd_2 vss supply_filter
+x2 iin2 out2 ref2 prep pulse pulse_b pd vtia_2 vlatch_2 vgd_2 vdd vss tia_core
 cpd3 iin3 0 0.5p
 cout3 out3 0 70f
 cref3 ref3 0 70f
 vin3 iin3 ein2 dc 0 ac 0
 vout3 out3 eout2 dc 0 ac 1
-xfilter_3 vdd vtia_3 vlatch_3 vss supply_filter
-x3 iin3 out3 ref3 prep pulse pulse_b pd vtia_3 vlatch_3 vdd vss tia_core
+xfilter_3 vdd vtia_3 vlatch_3 vgd_3 vss supply_filter
+x3 iin3 out3 ref3 prep pulse pulse_b pd vtia_3 vlatch_3 vgd_3 vdd vss tia_core
 
 .control
 set num_threads=1

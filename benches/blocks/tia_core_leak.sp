@@ -28,13 +28,13 @@ xcprep2 prep2 vss cap_cmim w=115.5e-6 l=115.5e-6 m=1
 cpd1 iin1 0 0.5p
 cout1 out1 0 70f
 cref1 ref1 0 70f
-xfilter_1 vdd vtia_1 vlatch_1 vss supply_filter
-x1 iin1 out1 ref1 prep1 pulse pulse_b pd vtia_1 vlatch_1 vdd vss tia_core
+xfilter_1 vdd vtia_1 vlatch_1 vgd_1 vss supply_filter
+x1 iin1 out1 ref1 prep1 pulse pulse_b pd vtia_1 vlatch_1 vgd_1 vdd vss tia_core
 cpd2 iin2 0 0.5p
 cout2 out2 0 70f
 cref2 ref2 0 70f
-xfilter_2 vdd vtia_2 vlatch_2 vss supply_filter
-x2 iin2 out2 ref2 prep2 pulse pulse_b pd vtia_2 vlatch_2 vdd vss tia_core
+xfilter_2 vdd vtia_2 vlatch_2 vgd_2 vss supply_filter
+x2 iin2 out2 ref2 prep2 pulse pulse_b pd vtia_2 vlatch_2 vgd_2 vdd vss tia_core
 
 .control
 set num_threads=1

@@ -32,8 +32,8 @@ cpd iin 0 0.5p
 cout tia_out 0 70f
 cref tia_ref 0 70f
 
-xfilter_1 vdd vtia_1 vlatch_1 vss supply_filter
-x1 iin tia_out tia_ref prep pulse pulse_b pd vtia_1 vlatch_1 vdd vss tia_core
+xfilter_1 vdd vtia_1 vlatch_1 vgd_1 vss supply_filter
+x1 iin tia_out tia_ref prep pulse pulse_b pd vtia_1 vlatch_1 vgd_1 vdd vss tia_core
 
 .control
 set num_threads=1

@@ -36,26 +36,26 @@ iphotolow light iinll dc 10u
 cpdll iinll 0 0.5p
 coutll outll 0 70f
 crefll refll 0 70f
-xfilter_ll vdd vtia_ll vlatch_ll vss supply_filter
-xll iinll outll refll prepll pulse pulse_b pd vtia_ll vlatch_ll vdd vss tia_core
+xfilter_ll vdd vtia_ll vlatch_ll vgd_ll vss supply_filter
+xll iinll outll refll prepll pulse pulse_b pd vtia_ll vlatch_ll vgd_ll vdd vss tia_core
 cpdld iinld 0 0.5p
 coutld outld 0 70f
 crefld refld 0 70f
-xfilter_ld vdd vtia_ld vlatch_ld vss supply_filter
-xld iinld outld refld prepld pulse pulse_b pd vtia_ld vlatch_ld vdd vss tia_core
+xfilter_ld vdd vtia_ld vlatch_ld vgd_ld vss supply_filter
+xld iinld outld refld prepld pulse pulse_b pd vtia_ld vlatch_ld vgd_ld vdd vss tia_core
 
 * high gain held, lit and dark
 iphotohigh light iinhl dc 10u
 cpdhl iinhl 0 0.5p
 couthl outhl 0 70f
 crefhl refhl 0 70f
-xfilter_hl vdd vtia_hl vlatch_hl vss supply_filter
-xhl iinhl outhl refhl prephl pulse pulse_b pd vtia_hl vlatch_hl vdd vss tia_core
+xfilter_hl vdd vtia_hl vlatch_hl vgd_hl vss supply_filter
+xhl iinhl outhl refhl prephl pulse pulse_b pd vtia_hl vlatch_hl vgd_hl vdd vss tia_core
 cpdhd iinhd 0 0.5p
 couthd outhd 0 70f
 crefhd refhd 0 70f
-xfilter_hd vdd vtia_hd vlatch_hd vss supply_filter
-xhd iinhd outhd refhd prephd pulse pulse_b pd vtia_hd vlatch_hd vdd vss tia_core
+xfilter_hd vdd vtia_hd vlatch_hd vgd_hd vss supply_filter
+xhd iinhd outhd refhd prephd pulse pulse_b pd vtia_hd vlatch_hd vgd_hd vdd vss tia_core
 
 .control
 set num_threads=1
