@@ -12,7 +12,10 @@ full-scale replica, clocked latch), and a fresh reviewer who saw only the
 specification, the plan and a description of the change found B1 and B2. One
 more reading of the plan and the landed design ahead of the logic, the model
 and the top level found D1 to D5. D2 and D3 had been met by the fixes of C1 and
-C7, and D1, D4 and D5 are in the table. Figures
+C7, and D1, D4 and D5 are in the table. The whole front end was then run with
+real bursts, the hold latched and the logic in place, with short decks beside
+the project's benches (E1 to E7), and a fresh reading of the updated plan found
+F1 to F5. F3 and F5 belong to drawing the other leaves, a later step. Figures
 in the table come from ``signoff run`` on ``signoff/romtia.toml`` and
 ``signoff/crossed.toml``, with ``tia_core`` extracted from its layout and
 the other cells as schematics, unless a row names another run. Each fault is
@@ -277,6 +280,34 @@ kept here with the test or run that covers it.
        start launched on the rising edge, whose pulse lasts at most 1 ns.
      - The ``logic`` bench's case ``same_edge_power_down``: one full pulse,
        then ``pd`` at the falling edge.
+   * - E1
+     - The model took ``vgain`` as the held gain. Driven as the datasheet
+       drives the chip (the next gain on ``vgain`` at the current payload's
+       start, a start edge per burst) it switched gain about 100 ns early,
+       inside the burst: weak, strong and weak bursts decided 190 of 381
+       bits at typical. The model bench stepped ``vgain`` at the edge, which
+       hid it.
+     - Serious
+     - The model has the prepare RC, the monostable's pulse and the latched
+       hold node in continuous time, and its bench drives ``vgain`` and
+       ``start`` as the datasheet does. The fit adds the pulse, the switch
+       and the prepare RC, and takes the low gain from the strong burst's
+       levels.
+     - ``model_bursts`` (12700 bits at every corner) and our rows
+       ``model_datasheet_drive`` (381 bits) and ``model_cpu`` (CPU time per
+       simulated nanosecond at most 2% of the transistors').
+   * - E2
+     - After a real transfer with the hold latched, the strong burst's low
+       gain grew with its current: 249 Ohm at slow_cold (163 small-signal)
+       and 316 to 319 Ohm at sf, 1.08 V, -40 C, over the 300 Ohm limit.
+     - Serious
+     - The feedback MOS has a sixth 4 um finger (24 um) in main and replica,
+       and the latch's feedback pull-up is 12 um so that the switch keeps its
+       time.
+     - ``strong`` reads the swing from 30 to 300 uA after a latched
+       transfer. Our rows ``strong_low_gain`` at every locked corner
+       (``signoff/romtia.toml``) and crossing (``signoff/crossed.toml``), and
+       ``strong_low_gain_mismatch`` over 10 samples at sf, 1.08 V, -40 C.
    * - E3
      - With the weak burst's 10 uA steady and the hold latched at high gain,
        1 V of 100 MHz on vdd reached the output at 0.084 V/V at slow_cold,
@@ -290,6 +321,28 @@ kept here with the test or run that covers it.
      - ``psrr_lit`` reads the ripple in a transient after a real transfer.
        Our rows ``psrr_lit`` (0.05 V/V at every locked corner and crossing)
        and ``psrr_lit_mismatch`` (30 samples at slow_cold, 0.1 V/V).
+   * - E4
+     - The latch's high side ran from raw vdd, so at low gain the feedback
+       gate followed vdd at 0.994 V/V while its source sat on ``vtia``: 1 V
+       of 100 MHz gave 0.62 V/V at the output at 300 uA at slow_cold.
+     - Serious
+     - The latch's pull-up runs from ``vlatch`` (290 Ohm and 20 pF from vdd,
+       no DC load), and the gain-drop headers from ``vgd`` (50 Ohm and
+       50 pF), both in ``supply_filter``.
+     - ``strong`` reads the ripple in a transient at 300 uA with the hold
+       latched. Our row ``strong_ripple`` (0.1 V/V at every locked corner).
+   * - E5
+     - ``pd`` measured ``romtia_afe`` alone, but ``romtia`` keeps the MAC's
+       clock in power-down, and its logic drew 32 uA: 38.9 uA in all at
+       fast_hot against the 20 uA stretch row.
+     - Moderate
+     - A kit clock gate stops the clock of every register but ``pd`` in
+       power-down, with the clock tree on the gated clock alone.
+     - ``pd`` runs ``romtia`` with the clock running and the other gain on
+       ``vgain`` (row ``pd_current``). The logic bench's cases
+       ``power_down_right_after_wake``, ``power_down_request_in_latch_window``
+       and ``reset_while_gated``, the reset test and the flow cover the
+       gated clock.
    * - E6
      - ``burst`` and ``burst_long`` counted bits on a noiseless record at
        the best phase, so any open eye passed.
@@ -308,3 +361,29 @@ kept here with the test or run that covers it.
        step.
      - ``make gain-range`` (bursts of rising level at each gain), whose
        figures are in the design notes.
+   * - F1
+     - Running the latch from ``vtia`` would cost the feedback gate all of
+       ``vtia``'s 26 to 189 mV drop while its source loses only part, back
+       towards 390 Ohm at sf, 1.08 V, -40 C.
+     - Serious
+     - The latch's rail ``vlatch`` carries no DC current, so it sits at vdd.
+     - ``strong`` and ``ac`` at sf, 1.08 V, -40 C in
+       ``signoff/crossed.toml`` (rows ``strong_low_gain`` and ``zt_low``).
+   * - F2
+     - With the clock gated, the planted slip of the start enable lifting at
+       the edge where ``pd`` falls vanishes behind the gate, and the fault
+       no longer changes behaviour.
+     - Serious
+     - The gated registers keep their rules. The planted fault is now a
+       slip that the gated logic exposes: the gate opened on ``pd_req``.
+     - Fault ``logic_gate_on_request``, caught by ``logic_bench`` (case
+       ``power_down_request_in_latch_window``).
+   * - F4
+     - The bandwidth had 662 MHz at slow_cold against the 690 MHz own
+       floor, at about 6.5 MHz lost per fF between ``iin`` and ``tia_out``,
+       with no room for a body-tied feedback MOS.
+     - Serious
+     - The E2 repair widens ``MF`` (about 1% of bandwidth) rather than tying
+       its body. The floor is not reached: the attempts are in the failures.
+     - Our row ``bw_high_margin`` (690 MHz at every locked corner), open in
+       ``signoff/pending`` with its best figure.

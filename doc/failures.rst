@@ -138,6 +138,57 @@ Output common mode at slow_hot
    at 85 C, below the datasheet's 0.25 V. Fix: followers 32 um in place of
    16 um (0.26 V at ss with bcs passives at 85 C).
 
+Low gain at the strong burst's current (our row ``strong_low_gain``)
+   The low gain is the difference of the inverter's gm and the feedback
+   MOS's conductance, over the loop. At 300 uA the photocurrent raises
+   ``MF``'s drain-source voltage and halves its conductance (3.56 to
+   1.71 mS at slow_cold), so the strong burst's 30 to 300 uA swing read
+   249 Ohm at slow_cold (``strong``) and 319 Ohm at sf, 1.08 V, -40 C (a DC
+   sweep on the extracted core), over the 300 Ohm limit, where the
+   small-signal row read 163 and 283 Ohm. Fix: ``MF`` and ``MFR`` with a
+   sixth 4 um finger (24 um), 177 Ohm at slow_cold and 256 Ohm at the
+   crossing. The latch's feedback pull-up went from 8 to 12 um to win back
+   the switch time that the wider gates cost on the hold node.
+
+Wider gain-drop NMOS
+   A 24 um gain-drop NMOS, tried with the wider ``MF``, drew its surplus
+   current through ``vtia`` and stepped it at each gain change: the switch
+   to low gain took 5.53 ns at slow_cold (extracted). It stays at 16 um.
+
+Low-gain ripple through the latch (our row ``strong_ripple``)
+   The latch's high side ran from raw vdd, so at low gain the gate of ``MF``
+   followed vdd at 0.994 V/V while its source sat on ``vtia``: 0.62 V/V at
+   the output at 300 uA at slow_cold (``strong``). ``vtia`` itself is no
+   rail for the latch, because it sits 26 to 189 mV below vdd and the gate
+   would lose all of that drop while the source loses only part. First fix:
+   the latch's pull-up on ``vlatch``, an RC from vdd with no DC load and the
+   corner of ``vtia`` (290 Ohm and 20 pF in ``supply_filter``, as a 5 pF
+   rail drooped enough after a transfer to add 0.17 ns to the switch). That
+   left 0.196 V/V at slow_cold and 0.114 V/V at slow_hot, entering through
+   the gain-drop load's header on raw vdd. Three ways with that header were
+   tried at slow_cold on scratch copies: an NMOS-heavy load (0.106 V/V, but
+   8.1 ns to low gain), the header on ``vtia`` (0.080 V/V, 10.4 ns, because
+   the load's current steps ``vtia``), and on ``vtia`` with a 44 Ohm filter
+   (0.13 V/V, 3.6 ns). The load draws only 0.18 mA, so a rail of its own
+   with a small resistor barely moves when it turns on. Fix: the gain-drop
+   headers run from ``vgd``, 50 Ohm and 50 pF from vdd in ``supply_filter``
+   (0.050 V/V at slow_cold, switch to low gain 2.27 ns). 200 Ohm with 12 pF
+   gave the same ripple but 3.07 ns, as the load then weakens while the rail
+   droops.
+
+High-gain bandwidth margin (our row ``bw_high_margin``)
+   The bandwidth is 655 MHz at slow_cold against our own floor of 690 MHz.
+   Attempts on the schematic at slow_cold: a 33 Ohm supply filter with a
+   50% wider header gave 3.1% more, with the dark ripple at fast_cold up to
+   0.042 V/V and the low gain at sf, 1.08 V, -40 C at 337 Ohm (44 Ohm); the
+   inverter 24% wider or 18% narrower lost 2.1% and 0.6%; a cascode on the
+   inverter's NMOS, whose gate-drain overlap is 40% of the capacitance
+   between ``iin`` and ``tia_out``, lost 7% and peaked 1.03 dB; ``MN1`` at
+   0.25 um gave 674 MHz. On the extracted core the pair at 30 um in place
+   of 40 um gave 685 MHz but cost 10.6% of the high gain, which the
+   crossing ss with bcs passives at 85 C cannot spare (3284 Ohm), and
+   0.4 um long gave 660 MHz. The row stays open, with its best figure.
+
 Pulse generator (monostable)
 ----------------------------
 
@@ -263,6 +314,11 @@ Low-gain transimpedance against the small-signal one (our row ``switch_agrees_ac
    kept. The row stands in ``signoff/pending`` with its best figure, 5.76%
    at slow_cold, as out of reach in this design.
 
+   The six-finger ``MF`` of the strong-burst repair lowers the small-signal
+   low gain further and makes it relatively more nonlinear: the row now
+   reads 10.3% at slow_cold. It stays open with the three attempts above and
+   their best figure.
+
 Two DC states of the hold latch in a block deck
    At slow_cold the TIA small-signal block deck found the operating point with
    the latches high and prep dragged to 0.36 V through its 700 Ohm stand-in,
@@ -308,7 +364,10 @@ Latched operating point lost to gmin stepping
    ripple in a transient after a real transfer, from whole periods of 20 mV
    at 100 MHz on vdd (0.0463 V/V at slow_cold, against 0.0461 V/V from the
    ac analysis where the nodeset held), and the burst bench takes its noise
-   from a still copy of the front end whose switch is closed by ``track``.
+   from a still copy of the front end whose switch is closed by ``track``. A
+   tie of the hold node to its rail through 1 H, open in the transient, also
+   held the operating point of ``strong``, but it reached into the cell from
+   the bench and was replaced by the transient.
 
 Model
 -----
@@ -340,6 +399,36 @@ Planted model fault that stopped the fit
    the model is linear and the slicer takes its threshold from the preamble,
    so the model's bits fall only when the gain switch or the bandwidth slows
    a great deal.
+
+Gain switched inside the burst
+   The model took ``vgain`` as the held gain, and its bench stepped ``vgain``
+   at each start edge, which hid it. Driven as the datasheet drives the chip
+   (the next gain on ``vgain`` at the current payload's start), weak, strong
+   and weak bursts decided 190 of 381 bits at typical. Fix: the prepare RC,
+   the monostable's pulse and the latched hold node in the model, and the
+   datasheet's drive in the bench (381 of 381 at every corner).
+
+Strong-burst eye 9% small
+   The model took its low gain from the small-signal record, but the
+   low-gain TIA is not linear at 300 uA: the 30 to 300 uA chord was
+   242.5 Ohm at slow_cold against 162.7 Ohm small-signal. Fix: the model's
+   low gain is the chord of a real transfer with the hold latched.
+
+Long PWL in the model's run
+   ngspice looks a PWL up from its first point at every step, and with the
+   100 bursts' 25,000 points that took most of the model's CPU time (85.8 s
+   against 16.2 s at typical). Fix: the photocurrent comes from a file
+   (``filesource``).
+
+Latch start state in the model
+   ``.ic`` on the model's inner node is ignored by ngspice, and the operating
+   point put the hold node at vdd. Fix: in the operating point and at the
+   first point of a transient the hold sits at the parameter ``hold_start``.
+
+Chord edge finder
+   The fit's edge finder missed an edge when a sample lay exactly at the mid
+   level (caught by the test of the whole fit). Fix: one side of the
+   crossing test is inclusive.
 
 Top level (romtia)
 ------------------
@@ -376,3 +465,24 @@ CPU time of the switch mismatch runs
    rows judge the front end's share of the switch, timed from its ``start``
    pin, so they run on ``switch_afe``. The rows of the specification stay on
    ``romtia``.
+
+Power-down current of the placed cell (``pd_current``)
+   ``pd`` measured ``romtia_afe`` alone. On ``romtia`` with the MAC's clock
+   running it read 38.9 uA at fast_hot against 20 uA, 32 uA of it in the
+   logic, whose every register was clocked through three tree buffers and six
+   clock inverters. Fix: a kit clock gate (``sg13g2_lgcp_1``) stops the clock
+   of every register but ``pd`` in power-down (12.07 uA).
+
+Stock clock tree ahead of the gate
+   With the stock settings the first gated flow put eight buffers on the
+   free-running ``clk`` (root and leaf buffers for the gate and the ``pd``
+   register, and delay buffers to balance the gate's latency). Seen in the
+   routed netlist, not simulated. Fix: the tree is built on the gated clock
+   alone (``CTS_ARGS`` with ``-clk_nets awake_clk``).
+
+Planted logic fault hidden by the gate
+   The planted slip of the start enable lifting at the edge where ``pd``
+   falls gave 0 failures in ``logic_bench`` on the gated logic, because the
+   gated registers never see that edge. Fix: the fault is a slip that the
+   gated logic exposes, the gate opened on ``pd_req`` in place of ``pd``,
+   caught by the latch-window case.
