@@ -23,7 +23,7 @@ Block diagram
    vgain --[Rprep, Cprep]-- prep --+
    start, track --[monostable]-- pulse, pulse_b --[hold switch]-- hold (latched) --+-- feedback MOS, gain-drop load (main)
                                                                                    +-- feedback MOS, gain-drop load (replica)
-   vdd --[66 Ohm, 90 pF]-- vtia --> both TIAs
+   vdd --[supply_filter: three RC rails]-- vtia (both TIAs, bias), vlatch (hold latch), vgd (gain-drop loads)
    iin --[TIA: inverter, RF || MOS]------------------- tia_out --+
          [replica TIA, full scale, 0.5 pF dummy] ------ tia_ref --+--[diff pair]--[followers]-- outp, outn
    pd --[constant-gm bias]-- nbias; pd also to the TIA's power switches and the pulse gate
@@ -130,14 +130,18 @@ longer.
 
 A rising ``pd_req`` powers the front end down at the next falling clock edge,
 so a burst started on the same rising edge finishes its pulse first. In
-power-down the TIA, pair, followers and bias draw leakage only. The monostable
-and the hold latch stay powered and the switch stays open, so the held gain
-is kept for the next wake-up while ``vgain`` changes. Start requests are
+power-down the TIA, pair, followers and bias draw leakage only, and the
+logic stops the clock of every register but the one that holds ``pd``, so
+the MAC's clock may keep running. The monostable and the hold latch stay
+powered and the switch stays open, so the held gain is kept for the next
+wake-up while ``vgain`` changes. Start requests are
 blocked during power-down. After ``pd_req`` falls, the front end wakes at the
 next falling clock edge, and ``ready`` rises four clock cycles (32 ns) later,
-after the front end has settled (18 ns at most). The start gate opens again
-only once ``start_req`` has been seen low at a falling clock edge after
-``pd`` has fallen. A ``start_req`` held high through power-down, or raised
+after the front end has settled. The start gate opens again once
+``start_req`` has been seen low at a falling clock edge after ``pd`` has
+fallen, which can be one falling edge after ``pd`` falls, before the front
+end has woken and before ``ready``. The MAC must therefore wait for
+``ready`` before its first start request after power-down. A ``start_req`` held high through power-down, or raised
 during it, therefore moves no gain, and the MAC must take ``start_req`` low
 before the next burst. Reset gives power-down.
 

@@ -16,46 +16,79 @@ TIA
 ---
 
 The main TIA is a CMOS inverter (``MP1`` 68/0.13 um, ``MN1`` 44/0.3 um) with
-RF of 2.0 kOhm in rppd, shunted by the feedback NMOS ``MF`` (20/0.3 um) whose
+RF of 2.0 kOhm in rppd, shunted by the feedback NMOS ``MF`` (24/0.3 um) whose
 gate is the hold node. At high gain the hold node is at 0 V and RF alone sets
-the gain. At low gain it is at vdd and ``MF`` in triode brings the TIA alone
-down to 17 to 110 Ohm over the corners. The NMOS length of 0.3 um keeps the
-threshold off the kit's short-channel roll-up. RF is 2.0 kOhm rather than 1.8
-kOhm because rppd runs 10% low at the fast corners and the TIA alone must keep
-1.55 kOhm there.
+the gain. At low gain it is at vdd and ``MF`` in triode brings the TIA down to
+a low gain that is, to first order, (gm - Gf) / (Gf Gout + gm (Gf + Gmf)),
+where Gf is the conductance of RF and ``MF`` together. The NMOS length of
+0.3 um keeps the threshold off the kit's short-channel roll-up. RF is
+2.0 kOhm rather than 1.8 kOhm because rppd runs 10% low at the fast corners
+and the TIA alone must keep 1.55 kOhm there.
+
+The low gain is judged where it is used, on a strong burst after a real
+transfer with the hold latched. The photocurrent raises ``MF``'s
+drain-source voltage and so lowers its conductance (at slow_cold from 3.56 mS
+in the dark to 1.71 mS at 300 uA), and since the numerator is a difference the
+gain grows with the burst. ``MF`` is six 4 um fingers wide so that the strong
+burst's swing from 30 to 300 uA stays under 300 Ohm at every corner, the
+worst being sf, 1.08 V, -40 C (the tables below). The same width brings the
+fast-NMOS crossings close to the point where gm equals Gf: the small-signal
+low gain at fs, 1.08 V, -40 C is 16 Ohm, where a burst still decided all 254
+bits (``burst`` at that crossing, strong eye 11.7 mV).
 
 With the feedback resistance that low, the loop would peak once the pair
 loads ``tia_out``, so a gain-drop load (a shorted inverter at the TIA's trip
 point, 20/0.13 um and 16/0.3 um) is switched onto ``tia_out`` by the hold node
 and its complement. It lowers the inverter's open-loop gain below 3 and draws
-nothing at high gain. Its header comes straight from vdd, not from the TIA's
-filtered supply (below), because its current flows at low gain only: on the
-filtered supply it stepped ``vtia`` at every gain change, and the switch to
-low gain then settled with the filter's 6 ns.
+nothing at high gain. Its headers run from ``vgd`` (Supplies, below), not from
+the TIAs' supply, because its current flows at low gain only and would step
+``vtia`` at every gain change.
 
 Every device is built from 4 um fingers. The replica is an exact copy of the
 main TIA with an 18.2 um square MIM (0.5 pF) in place of the photodiode and
 its pad. It sees no light and gives the dark level ``tia_ref``. Main and
 replica see the same pair input and the same estimated wiring outside the
-cell, and their drawn wiring agrees within 2 fF (Layout, below). The first cut
-used a half-scale replica, which saved 1.5 mA but could not be matched in
-layout and carried the pair's full input capacitance at half the drive.
+cell, and their drawn wiring agrees within 2 fF (Layout, below).
 
-Supply filter
--------------
+Supplies
+--------
 
-Both TIAs run from ``vtia``, which the leaf ``supply_filter`` makes from vdd
-through 66 Ohm of rppd (5/1 um) with 90 pF of MIM (24 squares of 50 um) to
-vss. The corner is near 27 MHz, so the ripple that reaches the self-biased
-inverters is about four times smaller at 100 MHz. A self-biased inverter draws
-least where it is slowest, so the drop is small at the slow corners and large
-at the fast ones, where it also trims the excess gm that used to need 120 fF
-of extra load on ``tia_out`` to keep Q up. The power-down headers, the latch,
-the switch and the gain-drop headers run from vdd.
+``supply_filter`` makes three rails from vdd, each an rppd resistor into a
+MIM to vss, so that the nodes that set the gain see the supply ripple alike
+and less of it:
+
+==========  ==========  =======  ==========  ================================
+Rail        R (Ohm)     C (pF)   Corner      Feeds
+==========  ==========  =======  ==========  ================================
+``vtia``    66          90       27 MHz      both TIAs' inverters, the bias
+``vlatch``  290         20       27 MHz      the hold latch's pull-up
+``vgd``     50          50       64 MHz      the gain-drop loads' headers
+==========  ==========  =======  ==========  ================================
+
+``vtia`` cuts the ripple that reaches the self-biased inverters about four
+times at 100 MHz. A self-biased inverter draws least where it is slowest, so
+the drop is small at the slow corners and large at the fast ones, where it
+also trims the excess gm. The bias runs from ``vtia`` too: on vdd its
+``nbias`` carried 0.09 V/V of the ripple into the pair's tail, which moved the
+burst's differential level with the supply. The power-down headers, the
+switch and the monostable run from vdd.
+
+``vlatch`` carries no DC current, so it sits at vdd and the feedback gate at
+low gain sees the full supply, which the low gain at sf, 1.08 V, -40 C needs.
+Its corner is that of ``vtia``, so the gate and the source of ``MF`` follow the
+supply alike. ``vtia`` would not serve: it sits 26 mV (slow_cold) to 189 mV
+(fast_hot) below vdd, and the gate would lose all of that while the source
+loses only part. The 20 pF keeps the top-up after a transfer from drooping the
+rail enough to slow the switch.
+
+``vgd`` carries the gain-drop loads' 0.2 mA at low gain, so its resistor is
+small: the rail barely moves when the loads turn on, and the switch to low
+gain keeps its time (2.27 ns from ``start`` at slow_cold, against 2.14 ns on
+raw vdd).
 
 ``vtia`` and the pair's tail at high gain, from the operating point of a
 scratch copy of ``ac`` that prints them (schematic of the pair and bias,
-extracted ``tia_core``):
+extracted ``tia_core``), before the bias moved to ``vtia``:
 
 ======================  ========  ========  ==========  =========
 Corner                  vtia (V)  tail (V)  tia_out (V) output CM (V)
@@ -92,27 +125,24 @@ Half-size shorted dummies on the hold side, driven by the opposite phase,
 cancel most of the injected charge.
 
 The hold node is latched. An inverter (8/4 um) senses it and drives the
-gain-drop headers, and a feedback inverter (8/4 um) closes the latch through
-series enables on ``pulse`` and ``pulse_b``, so the feedback is off whenever
-the switch is closed. The switch never fights the latch: during the pulse the
+gain-drop headers, and a feedback inverter (12/4 um, its pull-up from
+``vlatch``) closes the latch through series enables on ``pulse`` and
+``pulse_b``, so the feedback is off whenever the switch is closed. The switch never fights the latch: during the pulse the
 hold node follows prep, and after it the latch pulls the node to the nearer
 rail, which removes the sharing loss and the injection. The latch supplies
 every current that would otherwise move the held voltage (the open gate's
 subthreshold leakage, the feedback gates' tunnelling in power-down, the
 channel charge that the feedback MOS gives up at power-down). ``droop`` reads
-0.04 mV over 10 us at fast_hot.
+0.05 mV over 10 us at fast_hot.
 
-The clocked feedback has a second purpose. The latch as first landed (2/1 um,
-always on) was too weak to restore the rail quickly after an 80 ns setup, and
-a stronger always-on latch made ``track`` bistable in DC: at fast_cold the
-latch's NMOS held the hold node low against ``vgain``'s 700 Ohm, and ``ac``
-read 5 kOhm at low gain. With the enables, ``track`` (pulse held on) sets the
-hold node to ``vgain`` in DC at every corner (``track_hold``, at most
-0.013 mV of offset).
+The clocked feedback also keeps ``track`` monostable in DC: with the enables,
+``track`` (pulse held on) sets the hold node to ``vgain`` at every corner
+(``track_hold``), where an always-on latch strong enough to restore the rail
+quickly could hold the node against ``vgain``'s 700 Ohm.
 
 ``vgain`` is a two-level input, read against the latch's threshold near
 vdd/2 after the pulse, and it must reach its new rail before the start edge.
-We ran the switch bench of the front end alone (now ``switch_afe``) at
+We ran the switch bench of the front end alone (``switch_afe``) at
 slow_cold with ``vgain`` stepped at a given time before the edge (``signoff
 sim signoff/romtia.toml switch_afe --corner slow_cold --at
 setup=20n,40n,60n,80n``):
@@ -145,18 +175,19 @@ Pair, followers and bias
 ------------------------
 
 The TIA's dark level is only 0.43 V to 0.57 V, so the NMOS pair (40/0.5 um,
-ng 8) runs in weak inversion at about 0.11 mA a side, with 1.9 kOhm rppd loads.
+ng 8) runs in weak inversion at about 0.11 mA a side, with 2.0 kOhm rppd loads.
 The pair's gain gm RL tracks over the corners because the constant-gm bias
 makes gm follow one over its rppd resistor. The pair's input is about 110 fF,
 and the TIA carries it in its output capacitance. Two NMOS followers
-(32/0.13 um) with mirror sinks drive the 150 fF loads. They were 16 um wide as
-first landed, which left the output common mode at 0.21 V at slow_hot; at
-32 um it is 0.26 V or more at every locked and crossed corner.
+(32/0.13 um) with mirror sinks drive the 150 fF loads, wide enough to keep the
+output common mode at 0.26 V or more at every locked and crossed corner.
 
 The bias is a constant-gm loop (reference ``MN1`` 10/0.5 um at 34 uA typical,
-``MN2`` eight times wider over a 2.9 kOhm rppd) with a weak start-up kick that
-lets go once the loop conducts. ``pd`` parks ``nbias`` at vss and ``pbias`` at
-vdd. Its decoupling MIMs are 54 fF, small enough to start within 16 ns.
+``MN2`` eight times wider over a 2.9 kOhm rppd) on ``vtia``, with a start-up
+kick (a 0.5/1 um pull-up, well under the sink that lets it go once the loop
+conducts). ``pd`` parks ``nbias`` at vss and ``pbias`` at its supply. Its
+decoupling MIMs are 54 fF, small enough to start within 16 ns from 0 V on
+every node, where ``vtia`` itself is still charging.
 
 Loop figures over the corners
 -----------------------------
@@ -182,21 +213,29 @@ Transimpedances are in Ohm and bandwidths in MHz.
 Supply rejection
 ----------------
 
-Supply ripple reaches ``outp - outn`` through two terms: the photodiode dummy,
-whose MIM follows the cap corner while the photodiode does not, converts the
-ripple on the replica's input into a difference, and mismatch between main
-and replica, pair and followers does the same. Both scale with the ripple on
-the TIAs' supply, which the filter cuts. As first landed (half-scale replica,
-no filter) ``psrr`` read 0.099 V/V at fast_cold, and 13 of 30 mismatch samples
-there exceeded 0.1 V/V. A full-scale replica alone gave 0.092 V/V at
-fast_cold (scratch netlist, schematic).
+The MAC shares the supply, so ripple is judged where the chip works: in the
+dark and with a weak burst's light at high gain, and at the strong burst's
+current at low gain, each with the hold latched. In the dark, ripple reaches
+``outp - outn`` through two terms: the photodiode dummy, whose MIM follows
+the cap corner while the photodiode does not, converts the ripple on the
+replica's input into a difference, and mismatch between main and replica,
+pair and followers does the same. Both scale with the ripple on ``vtia``.
 
-Now ``psrr`` reads at most 0.023 V/V at the locked corners and 0.022 V/V at
-the crossings (tables below). Over 30 mismatch samples at fast_cold (our row
-``psrr_mismatch_fast_cold``) the worst sample is 0.030 V/V, and at typical
-0.009 V/V. Our row ``psrr_margin`` holds every corner to 0.05 V/V, so that
-half of the limit stays for mismatch and wiring that the extraction of one
-cell does not show.
+With light the burst's differential level (about 45 mV at 10 uA) also moves
+with the supply wherever the gain after the TIA does. The pair runs in weak
+inversion, so its gain follows its tail current, and ``nbias`` and the tail's
+headroom carry the ripple into it. On ``vtia`` the bias's share is small, and
+what is left at slow_cold is the tail's 74 mV of headroom against the common
+mode that both TIA outputs carry from ``vtia``. At low gain the feedback
+MOS's gate, its source and the gain-drop loads all sit on filtered rails of
+the same corner or faster, so the strong burst's 70 mV level moves little.
+
+``psrr_lit`` and ``strong`` read the ripple in a transient after a real
+transfer: 20 mV at 100 MHz on vdd, its amplitude at the output taken from
+whole periods once the filters' start has died away. An operating point
+cannot serve, because the latch holds either rail in DC and ngspice's gmin
+stepping lets go of a nodeset. On the nominal devices, where the nodeset held,
+the transient and an ac analysis agreed within 0.5%.
 
 Corners and crossings
 ---------------------
@@ -370,99 +409,78 @@ Behavioural model
 ``model/romtia_afe.va`` is a Verilog-A module, ``romtia_afe_va``, compiled by
 OpenVAF into ``build/model/romtia_afe.osdi``. It has the ports of
 ``romtia_afe`` in the same order, so ``model/romtia_afe.spice`` drops it into a
-deck in place of the front end. It is continuous in time, because OpenVAF
-compiles ``cross``, ``timer``, ``transition`` and ``absdelay`` and then gets
-them wrong.
+deck in place of the front end, and it takes ``vgain`` and ``start`` as the
+chip does. It is continuous in time, because OpenVAF compiles ``cross``,
+``timer``, ``transition`` and ``absdelay`` and then gets them wrong.
 
-The photodiode current is read across a 20 Ohm input resistance from the TIA's
-dark input level, and it feeds two second-order low-passes, one for each gain,
-each with its mid-band transimpedance, natural frequency and Q. The held gain is
-a state node that settles through an RC towards a smooth step of ``vgain`` at
-half the supply (the hold latch's threshold), with one time constant towards
-high gain and another towards low gain. The differential output blends the two
-low-passes by that state and adds the dark offset of each gain. A second state
-node settles with the wake-up time constant and moves both outputs between the
-output common mode and their power-down level. Each output drives its load
-through 20 Ohm. ``start`` and ``track`` are ports only: the model reads the
-held gain from ``vgain``, so a bench around it steps ``vgain`` at the start
-edge.
+Prepare and hold are modelled as they are built. ``vgain`` charges a prepare
+node through Rprep into Cprep. ``start`` charges a delayed copy through
+4 kOhm into a capacitor sized so that the copy crosses half the supply one
+pulse width later. The trigger is ``start`` high with its delayed copy still
+low, or ``track`` high, and ``pd`` blocks both, as in the monostable. A pulse
+node follows the trigger with one time constant, which stands for the
+monostable's gates. While the pulse is high the hold node (0.3 pF, so that it
+takes about 1.5% of the step from prep) follows prep through the switch, and
+when the pulse falls a latch with its threshold at half the supply pulls it
+to the nearer rail. A latch has no operating point of its own, so in the
+operating point and at the first point of a transient the hold node sits at
+``hold_start`` (0 for high gain, 1 for low, as a share of vdd), as ``.ic``
+sets the transistors' one.
 
-The ``model`` bench fits the model at its own corner. It simulates the
-transistors (``tia_core`` extracted) in four short decks of ``benches/model``:
-a transfer and then ac at both gains, as ``ac`` does; one start edge each way
-with lit and dark copies; 40 ns of power-down at high gain; and one weak burst.
-``romtia_measure/fit.py`` then takes the two-pole parameters from
-1/|Zt|^2, which is a polynomial in f^2, over the part of the response above
-half its mid-band value. A settling becomes the one time constant that enters
-the same 5% band at the same time as the record, so the model keeps the
-settling times of the switch and wake rows. Then the model runs an ac at high
-gain and 100 alternating strong and weak PRBS7 bursts (12.8 us, seeds in
-``romtia_measure/patterns.py``), and the slicer decides their payload bits.
+The photodiode current is read across a 20 Ohm input resistance from the
+TIA's dark input level and feeds two second-order low-passes, one for each
+gain. The gain is a state node that settles towards a smooth step of the hold
+node at the latch threshold, with one time constant each way, and it blends
+the two low-passes. A wake node moves both outputs between their common mode
+and their power-down level, and each output drives its load through 20 Ohm.
 
-Fit at each corner from ``signoff sim signoff/romtia.toml model --corner
-CORNER``. The fitted dark offsets are below 1 nV, since no mismatch is drawn.
+The ``model`` bench fits the model at its own corner from five short
+transistor decks (``tia_core`` extracted): a transfer and then ac at both
+gains, one start edge each way with the pulse and both hold nodes recorded,
+a transfer to low gain with the light alternating between the strong burst's
+30 and 300 uA, 40 ns of power-down, and one weak burst.
 
-=================  ========  =========  ========  =========  ========
-Parameter          typical   slow_cold  slow_hot  fast_cold  fast_hot
-=================  ========  =========  ========  =========  ========
-Zt high (Ohm)      4841      4572       4332      5150       4667
-fn high (MHz)      819.7     594.1      626.5     1027.6     961.3
-Q high             0.720     0.798      0.771     0.668      0.670
-Zt low (Ohm)       123.0     162.7      184.8     76.8       124.0
-fn low (MHz)       1901      1272       1377      2458       2357
-Q low              0.541     0.546      0.544     0.529      0.529
-to high (ns)       0.383     0.569      0.561     0.231      0.239
-to low (ns)        0.201     0.347      0.318     0.131      0.140
-wake (ns)          4.30      5.51       4.27      3.76       3.42
-output CM (V)      0.380     0.326      0.277     0.505      0.425
-power-down (V)     0.788     0.592      0.664     0.904      0.972
-input level (V)    0.495     0.468      0.456     0.522      0.523
-=================  ========  =========  ========  =========  ========
+- Prepare RC: Cprep is the charge into ``vgain`` over the change of prep up
+  to the start edge, and Rprep the integral of the voltage across it over
+  that charge.
+- Pulse: its width and its delay after ``start`` at half the supply. The gate
+  time constant is that delay over ln 2.
+- Switch: its time constant is solved so that the model's hold node crosses
+  half the supply when the transistors' does.
+- Gain switch: each way's time constant enters the 5% band at the same time
+  as the record, counted from that crossing.
+- High gain: a two-pole fit of the ac record, from 1/|Zt|^2, a polynomial in
+  f^2, over the part of the response above half its mid-band value.
+- Low gain: fn and Q from the ac record, and the transimpedance from the
+  chord between the strong burst's 30 and 300 uA levels, because the low-gain
+  TIA is not linear at 300 uA.
 
-The module's defaults are the typical column, so a bench without a fit can use
-it as it is.
+The model then runs an ac at high gain, 100 alternating strong and weak PRBS7
+bursts (12.8 us, seeds in ``romtia_measure/patterns.py``), and weak, strong
+and weak bursts. Both burst runs are driven as the datasheet drives the chip:
+the next gain on ``vgain`` at each payload start through 200 Ohm, and a 6 ns
+start pulse with 100 ps edges through 100 Ohm. Their photocurrent comes from a
+file beside the deck (``filesource``), because looking up a long PWL took most
+of the model run's CPU time.
 
-The model's figures, from the same runs. Bandwidths are at high gain, the
-transistors' from the characterisation's ac record, the model's from an ac run
-of the fitted model. The eye is the smallest preamble eye of the 100 bursts.
-The CPU ratio is CPU seconds per simulated nanosecond of the model's run over
-those of the transistors' one burst, from the ngspice children of the bench.
-
-=========  =======  ============  ===========  ========  =========  =======
-Corner     bits     BW trans.     BW model     error     CPU ratio  eye
-           decided  (MHz)         (MHz)        (%)                  (mV)
-=========  =======  ============  ===========  ========  =========  =======
-typical    12700    836.4         832.7        0.44      0.0132     33.2
-slow_cold  12700    661.5         660.0        0.22      0.0133     40.9
-slow_hot   12700    679.4         677.6        0.27      0.0144     39.4
-fast_cold  12700    969.6         964.5        0.53      0.0134     20.7
-fast_hot   12700    909.6         905.4        0.46      0.0140     33.5
-=========  =======  ============  ===========  ========  =========  =======
-
-At typical one run of the bench took 104 s of CPU (user time of the whole
-``signoff sim``): 24 s for the model's 12.8 us and
-18 s for the transistors' one burst of 126 ns, the rest in the other three
-decks and the slicer. Every corner took 98 s to 112 s.
+@@MODEL_TABLES@@
 
 ``make model-check CORNER=typical`` runs the bench and then the same 100
-bursts on the transistors (``tia_core`` extracted), with ``vgain`` moved at
-each payload start as in ``burst``. It took 30.4 min of CPU for the
-transistors and is not part of CI. At typical both decided all 12700 payload
-bits, and no decision differed. The model's payload eye, at the slicer's own
-phase and threshold, is within 1% of the transistors' on the weak bursts (43.1
-against 42.8 mV at the smallest) and 9% smaller on the strong ones (33.2
-against 36.4 mV). The model takes its low gain from the small-signal record,
-and we have not traced the difference at 300 uA.
+bursts on the transistors (``tia_core`` extracted), and compares every
+payload decision. It is not part of CI. On the design before the strong-burst
+repair (the same model, fitted at typical), both decided all 12700 bits and no
+decision differed. The model's strong payload eye was within 1.7% of the
+transistors' (37.0 against 36.4 mV) and the weak one within 1% (43.1 against
+42.8 mV). The transistors took 87 min of CPU on a shared machine.
 
 The planted fault ``bias_resistor_decade`` draws the bias loop's resistor
-``R1`` in ``bias`` with ``l`` a decade long (110 um for 11 um). The fitted
-model then settles to low gain with 4.4 ns in place of 0.2 ns (the transistors'
-switch to low gain settles within 5% in 28.6 ns), and at typical it decides
-only 8245 of 12700 bits, all the losses on strong bursts. At slow_cold and
-fast_hot the starved front end does not settle within the bench's records (at
-slow_cold it oscillates with periods of about 16 ns and 80 ns), and the bench
-counts no bit as right, because no model can be fitted to it. Its bandwidth
-still agrees with the transistors' within 0.8%, so ``model_bandwidth`` holds.
+``R1`` in ``bias`` with ``l`` a decade long (110 um for 11 um), which starves
+the pair and the followers. At typical the model then decides 8693 of 12700
+bits, and at slow_cold, fast_cold and fast_hot the starved front end does not
+settle within the bench's records, so the bench counts no bit as right,
+because no model can be fitted to it. At slow_hot it still decides them all.
+These figures are from runs of the model bench on the design before the
+strong-burst repair.
 
 Wake-up sequencing logic
 ------------------------
@@ -487,23 +505,41 @@ is instantiated by name, marked dont_touch in the flow, with both ports left
 unbuffered. The start path is one gate delay, 0.09 ns at fast_cold to 0.21 ns
 at slow_cold (``switch.start_path_ns``), against the 0.5 ns that the switch
 budget gives it. ``ready`` rises four clock cycles after ``pd`` falls, which is
-32 ns against a wake-up of at most 18 ns. Reset is asynchronous and gives
+32 ns against a wake-up of at most 19 ns. Reset is asynchronous and gives
 power-down with the start blocked and ``ready`` low.
 
+In power-down the MAC keeps its 125 MHz clock running, so every node that
+toggles with it costs supply current. A kit clock gate (``sg13g2_lgcp_1``,
+instantiated by name) makes ``awake_clk`` for the start enable, the wake count
+and ``ready``, and only the gate and the ``pd`` register (through one
+inverter) see ``clk``. The gate's latch takes ``~pd`` while ``clk`` is low, so
+``awake_clk`` has a falling edge only at the end of a cycle in which ``pd`` was
+low. The gated registers miss the edge at which ``pd`` falls, which costs
+nothing, because power-down has already cleared them and their rules hold
+them there. The enable still lifts on the first low sample of ``start_req``
+after ``pd`` fell, and ``ready`` still rises four cycles after ``pd`` falls.
+The flow builds its clock tree on ``awake_clk`` alone (``CTS_ARGS`` with
+``-clk_nets``). With the stock settings it put eight buffers on ``clk`` ahead
+of the gate.
+
 The ``logic`` bench runs the RTL in Icarus under ngspice (d_cosim) around the
-Verilog-A model at its typical defaults, and judges 13 cases from the records
+Verilog-A model at its typical defaults, and judges 16 cases from the records
 of ``pd``, ``start`` and ``ready``: the first start after reset, start latency,
 a request shorter than a cycle, ``pd_req`` and ``start_req`` on the same edge,
 a request blocked in power-down, a request before wake-up, requests at and
 just after the enable lifts, a request held high through power-down, one
 rising during it, a ``pd_req`` shorter than a cycle between falling edges and
-one across a falling edge, and reset in operation. With ``ready`` it also
+one across a falling edge, reset in operation, and three for the gated
+clock: power-down right after a wake-up, ``pd_req`` rising in the gate's
+latch window, and reset while the clock is gated. With ``ready`` it also
 checks that the model's output has settled. A separate Icarus testbench holds
 reset with ``clk``, ``pd_req`` and ``start_req`` in each of their 64
-combinations of 0, 1, x and z, and counts outputs that are not 0 or 1 (624
-checks). The planted logic fault drops the ``pd`` term from the lift
-condition, so the enable lifts at the same falling edge at which ``pd`` falls,
-and the case of a request in the first cycle after wake-up fails.
+combinations of 0, 1, x and z, releases it, asserts it again and releases it
+a second time, and counts outputs that are not 0 or 1 (672 checks). The
+planted logic fault opens the clock gate on ``pd_req`` in place of ``pd``.
+When ``pd_req`` rises while ``clk`` is low, the gate then closes before the
+falling edge at which ``pd`` rises, so the start enable and ``ready`` are not
+cleared, and the latch-window case fails.
 
 ``flow/run.sh`` takes ``wake_seq`` through the stock OpenROAD flow with the
 kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, and OpenSTA reads

@@ -1,10 +1,12 @@
 """Photocurrent range of each gain: bursts of rising level through the front end at one gain."""
 
+import os
 import sys
 from pathlib import Path
 
 from . import patterns, slicer
 from .model_bench import ROOT, SimulationError, simulate, spiceinit, transistor_deck
+from .post import report
 from .waveform import MeasureError, read_table
 
 # the one's photocurrent of each burst, with the zero at a tenth of it
@@ -59,8 +61,12 @@ def run(folder, gain):
 
 
 def main():
-    import os
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or "SIGNOFF_HEADER" not in os.environ or "SIGNOFF_NETLIST" not in os.environ:
+        print("run by signoff: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set",
+              file=sys.stderr)
+        return 2
+    folder = Path(folder).resolve()
     try:
         spiceinit(folder)
         figures = {}
@@ -69,8 +75,7 @@ def main():
     except (SimulationError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(figures)
     return 0
 
 

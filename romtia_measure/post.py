@@ -155,6 +155,12 @@ def burst(folder, name):
     return figures
 
 
+def report(figures):
+    """Print figures as signoff reads them, one 'name = value' a line."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 POSTS = {
     "switch": switch,
     "wake": wake,
@@ -179,8 +185,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(figures)
     return 0
 
 

@@ -38,3 +38,8 @@ def test_gain_held_on_vgain(gain, share):
 def test_unknown_gain_fails():
     with pytest.raises(KeyError):
         gain_range.stimulus("medium")
+
+
+def test_run_outside_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert gain_range.main() == 2
