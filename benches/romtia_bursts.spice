@@ -4,8 +4,11 @@
 vsupply vdd 0 {vdd}
 xdut iin outp outn ready vgain_source clk_source rst_source pd_source start_source 0 vdd romtia_bench
 
-* the first start edge switches from the other gain
+* The first start edge switches from the other gain. The nodeset gives the
+* noise runs' operating point the same start, which it cannot find alone at
+* slow_cold.
 .ic v(xdut.xromtia.xafe.xtia.hold)={vdd*hold_start_share}
+.nodeset v(xdut.xromtia.xafe.xtia.hold)={vdd*hold_start_share}
 
 * A copy of the front end for the eyes' noise, with the bursts' mean light.
 * Its switch is held closed by track, so vgain sets its gain in DC, as in the

@@ -9,8 +9,8 @@ xrtia vdd vtia vss rppd w=5e-6 l=1e-6 m=1 b=0
 xctia vtia vss cap_cmim w=50e-6 l=50e-6 m=24
 xrlatch vdd vlatch vss rppd w=4e-6 l=4.2e-6 m=1 b=0
 xclatch vlatch vss cap_cmim w=58e-6 l=58e-6 m=4
-xrgd vdd vgd vss rppd w=10e-6 l=1.65e-6 m=1 b=0
-xcgd vgd vss cap_cmim w=58e-6 l=58e-6 m=10
+xrgd vdd vgd vss rppd w=20e-6 l=1.25e-6 m=1 b=0
+xcgd vgd vss cap_cmim w=58e-6 l=58e-6 m=30
 
 * controls: powered up, hold switch closed on a prepared level of 0 V (high gain)
 vpd pd_source 0 0

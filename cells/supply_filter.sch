@@ -39,15 +39,16 @@ N 600 90 600 160 {lab=vss}
 N 160 160 600 160 {lab=vss}
 N 440 -140 880 -140 {lab=vdd}
 N 880 -140 880 -90 {lab=vdd}
-C {sg13g2_pr/rppd.sym} 880 -60 0 0 {name=RG w=10e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=50}
-T {gain-drop rail: 0.2 mA at low gain,
-small enough a drop not to slow the switch} 940 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 880 -60 0 0 {name=RG w=20e-6 l=1.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=20}
+T {gain-drop rail: 0.2 mA at low gain at slow_cold,
+so little droop when the loads turn on
+that the switch keeps its time} 940 -110 0 0 0.2 0.2 {}
 N 880 -30 880 0 {lab=vgd}
 N 880 0 1040 0 {lab=vgd}
 N 1040 0 1160 0 {lab=vgd}
 N 1040 0 1040 30 {lab=vgd}
-C {sg13g2_pr/cap_cmim.sym} 1040 60 0 0 {name=CG model=cap_cmim w=58e-6 l=58e-6 m=10 spiceprefix=X}
-T {50 pF, corner near 64 MHz with RG,
+C {sg13g2_pr/cap_cmim.sym} 1040 60 0 0 {name=CG model=cap_cmim w=58e-6 l=58e-6 m=30 spiceprefix=X}
+T {150 pF, corner near 53 MHz with RG,
 the headers' ripple cut about 2x} 1160 50 0 0 0.2 0.2 {}
 N 1040 90 1040 160 {lab=vss}
 N 600 160 1040 160 {lab=vss}

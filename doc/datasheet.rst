@@ -414,19 +414,16 @@ Behavioural model
 -----------------
 
 ``model/romtia_afe.va`` (module ``romtia_afe_va``, compiled by OpenVAF) has
-the ports of ``romtia_afe``. Its ``vgain`` is the held gain, so a testbench
-steps it at the start edge, and it reads neither ``start`` nor ``track``. Its
-parameters (two poles and a transimpedance at each gain, the switch and
-wake-up time constants, the output common mode and offset) are fitted to the
-transistors by the ``model`` bench at each corner, and its defaults are the
-typical fit. Its high-gain bandwidth agrees with the transistors' within
-0.6% at every corner, and it decides all 12,700 payload bits of 100
-alternating strong and weak bursts at every corner, at 1.2% to 1.5% of
-the transistors' CPU time per simulated nanosecond (``model`` bench in
-``signoff run``). Against 100 bursts on the
-transistors at typical (``make model-check``) every bit decision agreed; the
-model's eye is within 1% on weak bursts and 9% smaller on strong ones, whose
-low gain is not linear on the transistors.
+the ports of ``romtia_afe`` and takes ``vgain``, ``start``, ``track`` and
+``pd`` as the chip does: a prepare RC from ``vgain``, a pulse made from
+``start`` and a delayed copy of it, and a hold node that follows the prepared
+voltage during the pulse and is latched to the nearer rail after it. A
+testbench therefore drives it exactly as it drives the chip. Its parameters
+(the prepare RC, the pulse, the switch, two poles and a transimpedance at
+each gain, the gain-switch and wake-up time constants, the output common
+mode and offset) are fitted to the transistors by the ``model`` bench at each
+corner, the low gain from the strong burst's swing. Its defaults are the
+typical fit. @@MODEL_SUMMARY@@
 
 Plots
 -----
@@ -455,11 +452,16 @@ Limitations
 
 - Only ``tia_core`` is drawn, and it is extracted with capacitance only. The
   other cells and the logic are schematics and gate netlists, with the wiring
-  between blocks estimated.
-- The low gain has no margin at the crossing of slow NMOS and fast PMOS at
-  1.08 V and -40 C: 283 Ohm nominal, and up to 299.7 Ohm over 10 mismatch
-  samples there.
-- The low-gain transimpedance is not linear: at slow_cold it is 5.8% higher
-  at 30 uA than for small signals (0.55% at 3 uA).
-- The noise figure is an estimate from ``.noise`` on the small-signal
-  operating point, because ngspice has no noise in transient.
+  between blocks estimated. The macro's floorplan, its assembled GDS, LEF and
+  Liberty view are not built yet.
+- The high-gain bandwidth meets the specification's 600 MHz, but not our own
+  floor of 690 MHz kept for the wiring of the leaves still to be drawn
+  (@@BW_WORST@@ at slow_cold).
+- The low-gain transimpedance is not linear: the small-signal figure is lower
+  than the strong burst's swing, and at slow_cold the final low gain of a
+  switch at 30 uA is @@SWITCH_AGREES@@ above the small-signal one.
+- At the crossing of fast NMOS and slow PMOS at 1.08 V and -40 C the
+  small-signal low gain is only 16 Ohm, near the point where the TIA's low
+  gain would change sign.
+- The noise figures are estimates from ``.noise`` on an operating point,
+  because ngspice has no noise in transient.

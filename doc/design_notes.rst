@@ -333,15 +333,17 @@ Layout
 ``tia_core`` is drawn by ``layout/tia_core.tcl`` with the kit's Magic device
 generators: hand-placed rows of 4 um fingers with a tied-off dummy finger at
 each end of every row, straight metal, the rails at the top (vdd, vtia) and
-bottom (vss). Left to right: the devices that share a diffusion net with their
-replica (both headers of each kind and the gain-drop enables ``MNG``), drawn
-as one interdigitated row per pair; the main TIA; RF and RFR as matched rppd
-segments side by side; the replica as the main's mirror image; the photodiode
-dummy; the hold switch and its dummies; the hold MIM; the latch. The cell is
-175 by 45 um. The inverters, feedback MOS and gain-drop loads of main and
-replica are mirrored pairs about RF, not interdigitated: interleaving ``MN1``
-with ``MN1R`` cost 7.4% of the TIA's bandwidth at slow_cold, against 5.8%
-for the mirrored pairs.
+bottom (vss), and the other nets (``vlatch``, ``vgd`` among them) on tracks in
+the channel between the rows. Left to right: the devices that share a
+diffusion net with their replica (both headers of each kind and the gain-drop
+enables ``MNG``), drawn as one interdigitated row per pair; the main TIA; RF
+and RFR as matched rppd segments side by side; the replica as the main's
+mirror image; the photodiode dummy; the hold switch and its dummies; the hold
+MIM; the latch. The cell is 7892 um2. The inverters, feedback MOS and
+gain-drop loads of main and replica are mirrored pairs about RF, not
+interdigitated, because interleaving ``MN1`` with ``MN1R`` cost 7.4% of the
+TIA's bandwidth at slow_cold against 5.8% for the mirrored pairs. The MIMs of
+``supply_filter`` stay outside the cell.
 
 Wiring capacitance on the nets that matter, summed from the extracted netlist
 (``signoff extract signoff/tia_core.toml tia_core``):
@@ -349,37 +351,18 @@ Wiring capacitance on the nets that matter, summed from the extracted netlist
 ===================  ============
 Net                  Wiring (fF)
 ===================  ============
-``iin``              24.2
-``inr``              26.2
-``tia_out``          32.6
-``tia_ref``          30.4
-``hold``             70.3
-``iin`` to tia_out   4.0
+``iin``              24.8
+``inr``              26.9
+``tia_out``          33.1
+``tia_ref``          30.9
+``hold``             71.1
+``iin`` to tia_out   4.18
 ===================  ============
 
 ``iin`` carries a lead as long as the run to the photodiode dummy, so that
-both inputs see the same wiring.
-
-What extraction changed, from the same benches with ``--schematic`` (the
-schematic run keeps the reduced outside wire loads, so the difference is the
-cell's own wiring):
-
-==========  ================  ================  ===============  ==================
-Corner      BW high (MHz)     noise (nA)        ripple (V/V)     Zt high (Ohm)
-            schem. / extr.    schem. / extr.    schem. / extr.   schem. / extr.
-==========  ================  ================  ===============  ==================
-typical     863 / 837         162.4 / 162.3     0.0029 / 0.0020  4841 / 4841
-slow_cold   689 / 662         157.5 / 156.2     0.0123 / 0.0129  4572 / 4572
-slow_hot    708 / 680         189.7 / 188.2     0.0119 / 0.0125  4331 / 4331
-fast_cold   990 / 970         137.3 / 137.4     0.0240 / 0.0226  5150 / 5150
-fast_hot    931 / 910         174.2 / 174.3     0.0237 / 0.0224  4668 / 4667
-==========  ================  ================  ===============  ==================
-
-The low gain did not move (at most 185 Ohm either way). The bandwidth lost 2%
-to 4%, almost all of it to the capacitance between ``iin`` and ``tia_out``.
-``signoff/tia_core.toml`` adds DRC, LVS and our own row on the cell alone: the
-TIA's own high-gain transimpedance against its 1.55 kOhm budget (1656 to
-1965 Ohm extracted).
+both inputs see the same wiring. ``signoff run signoff/tia_core.toml`` adds
+DRC, LVS and our own row on the cell alone: the TIA's own high-gain
+transimpedance against its 1.55 kOhm budget.
 
 Estimated wire loads
 --------------------
