@@ -33,8 +33,10 @@ gain grows with the burst. ``MF`` is six 4 um fingers wide so that the strong
 burst's swing from 30 to 300 uA stays under 300 Ohm at every corner, the
 worst being sf, 1.08 V, -40 C (the tables below). The same width brings the
 fast-NMOS crossings close to the point where gm equals Gf: the small-signal
-low gain at fs, 1.08 V, -40 C is 16 Ohm, where a burst still decided all 254
-bits (``burst`` at that crossing, strong eye 11.7 mV).
+low gain at fs, 1.08 V, -40 C is 11 Ohm (the crossings' table below). A weak
+and a strong burst there still decided all 254 bits, with the strong burst's
+eye 30 times the rms output noise at low gain (``signoff sim`` of ``burst``
+at that crossing on a scratch configuration).
 
 With the feedback resistance that low, the loop would peak once the pair
 loads ``tia_out``, so a gain-drop load (a shorted inverter at the TIA's trip
@@ -62,7 +64,7 @@ Rail        R (Ohm)     C (pF)   Corner      Feeds
 ==========  ==========  =======  ==========  ================================
 ``vtia``    66          90       27 MHz      both TIAs' inverters, the bias
 ``vlatch``  290         20       27 MHz      the hold latch's pull-up
-``vgd``     50          50       64 MHz      the gain-drop loads' headers
+``vgd``     20          150      53 MHz      the gain-drop loads' headers
 ==========  ==========  =======  ==========  ================================
 
 ``vtia`` cuts the ripple that reaches the self-biased inverters about four
@@ -81,10 +83,12 @@ supply alike. ``vtia`` would not serve: it sits 26 mV (slow_cold) to 189 mV
 loses only part. The 20 pF keeps the top-up after a transfer from drooping the
 rail enough to slow the switch.
 
-``vgd`` carries the gain-drop loads' 0.2 mA at low gain, so its resistor is
-small: the rail barely moves when the loads turn on, and the switch to low
-gain keeps its time (2.27 ns from ``start`` at slow_cold, against 2.14 ns on
-raw vdd).
+``vgd`` carries the gain-drop loads' 0.2 mA at low gain at slow_cold, so its
+resistor is small: the rail barely moves when the loads turn on, and the
+switch to low gain keeps its time (2.19 ns from ``start`` at slow_cold on the
+front end alone, at most 2.32 ns over 10 mismatch samples). A larger
+resistor with the same corner lets the loads weaken while the rail droops,
+which slows that switch.
 
 ``vtia`` and the pair's tail at high gain, from the operating point of a
 scratch copy of ``ac`` that prints them (schematic of the pair and bias,
@@ -195,20 +199,22 @@ Loop figures over the corners
 The TIA's b1 is read from the phase slope of ``tia_out - tia_ref`` at 10 MHz
 in ``ac``, and its Q from the frequency where that phase reaches 90 degrees,
 in the whole front end with the pair on ``tia_out``. The plan asks for b1 of
-at most 330 ps and Q from 0.6 to 0.95 at high gain. From ``signoff run
-signoff/romtia.toml``:
+at most 330 ps and Q from 0.6 to 0.95 at high gain. From the CI run of this
+release (``signoff run signoff/romtia.toml``), transimpedances in Ohm and
+bandwidths in MHz:
 
-=========  ===========  ======  ==========  =====  ==========  ==========  ==========
-Corner     b1 high (ps) Q high  b1 low (ps) Q low  Zt high     BW high     Zt low
-=========  ===========  ======  ==========  =====  ==========  ==========  ==========
-typical    238          0.74    95          0.51   4841        837         123
-slow_cold  309          0.82    184         0.52   4572        662         163
-slow_hot   302          0.79    162         0.52   4331        680         185
-fast_cold  198          0.67    59          0.51   5150        970         77
-fast_hot   218          0.67    73          0.51   4667        910         124
-=========  ===========  ======  ==========  =====  ==========  ==========  ==========
+==========  ============  =======  ===========  ======  ==========  ==========  ==========
+Corner      b1 high (ps)  Q high   b1 low (ps)  Q low   Zt high     BW high     Zt low
+==========  ============  =======  ===========  ======  ==========  ==========  ==========
+typical     239.5         0.7352   94.42        0.5215  4694        832.8       74.72
+slow_cold   312.5         0.8201   191.2        0.5330  4504        655.1       88.75
+slow_hot    304.5         0.7911   161.0        0.5249  4248        674.5       116.9
+fast_cold   199.2         0.6704   60.44        0.5236  4950        966.6       42.88
+fast_hot    219.1         0.6704   71.21        0.5171  4476        907.0       80.32
+==========  ============  =======  ===========  ======  ==========  ==========  ==========
 
-Transimpedances are in Ohm and bandwidths in MHz.
+The low-gain loop is overdamped where Q is not printed: its phase never
+reaches 90 degrees in the sweep.
 
 Supply rejection
 ----------------
@@ -237,43 +243,64 @@ cannot serve, because the latch holds either rail in DC and ngspice's gmin
 stepping lets go of a nodeset. On the nominal devices, where the nodeset held,
 the transient and an ac analysis agreed within 0.5%.
 
+Ripple at 100 MHz at the output, from the same run: dark at high gain
+(``psrr``, held through ``track``), with 10 uA at high gain and with 300 uA at
+low gain (both latched), and the strong burst's swing at low gain:
+
+==========  ============  ==============  ================  ==============
+Corner      dark (V/V)    10 uA (V/V)     300 uA (V/V)      strong (Ohm)
+==========  ============  ==============  ================  ==============
+typical     0.00174       0.0200          0.0207            89.68
+slow_cold   0.0131        0.0471          0.0451            179.2
+slow_hot    0.0125        0.0376          0.0363            158.9
+fast_cold   0.0217        0.0149          0.0151            48.34
+fast_hot    0.0214        0.0119          0.0155            85.58
+==========  ============  ==============  ================  ==============
+
 Corners and crossings
 ---------------------
 
 The locked corners leave out the crossings that the specification's ranges
 allow: sf and fs at -40 C and 1.08 V, ff at 85 C and 1.08 V, ss with bcs
 passives and ff with wcs passives, and sf and fs at 1.32 V with the opposite
-temperature. Each block's shortest deck was run once at each crossing (the
-block decks at every corner with ``romtia_measure.corners``, which knows the
-crossings from ``signoff/crossed.toml``), and every front-end bench too. These
-runs are outside CI. Crossings that missed or held with less than 10% margin
-are rows of ``signoff/crossed.toml``, which CI runs: ``zt_low`` (390 Ohm at
-sf, 1.08 V, -40 C as first landed, 283 Ohm now) and ``zt_high`` (3284 Ohm at
-ss with bcs passives at 85 C, 9.5% margin).
+temperature. ``signoff/crossed.toml`` holds the rows that have missed or held
+with little margin at a crossing, and CI runs it: the small-signal gains, the
+strong burst's low gain and ripple, and the ripple with light.
 
-Front end at the crossings, from ``signoff sim`` of every bench on a scratch
-configuration with these corners (``tia_core`` extracted):
+From ``signoff run signoff/crossed.toml`` in the CI run of this release
+(``tia_core`` extracted). Zt high and Zt low are small-signal at 10 MHz,
+"strong" is the strong burst's swing from 30 to 300 uA after a latched
+transfer, all in Ohm. The ripple is at the output at 100 MHz in V/V, at low
+gain with 300 uA and at high gain with 10 uA, each with the hold latched.
 
-===============  =======  =======  =======  =====  ======  ======  ======  =====  =====
-Crossing         Zt high  BW high  Zt low   noise  ripple  to high to low   wake   power
-===============  =======  =======  =======  =====  ======  ======  ======  =====  =====
-sf 1.08 V -40 C  5097     742      283      143    0.014   1.40    1.75    16.5   2.18
-fs 1.08 V -40 C  5215     730      56       144    0.014   1.41    1.83    18.0   2.13
-ff 1.08 V 85 C   4021     866      152      186    0.020   1.16    1.18    10.3   4.77
-ss bcs -40 C     3528     756      153      177    0.018   1.57    1.90    14.9   1.59
-ss bcs 85 C      3284     784      171      214    0.017   1.53    1.73    11.1   2.68
-ff wcs -40 C     6567     803      76       123    0.017   0.81    1.14    14.1   7.31
-ff wcs 85 C      5969     757      126      155    0.017   0.83    1.14    13.5   8.70
-sf 1.32 V 85 C   4355     925      174      182    0.021   1.00    1.10    11.7   7.63
-fs 1.32 V -40 C  4872     968      52       144    0.022   0.70    1.10    12.6   5.90
-===============  =======  =======  =======  =====  ======  ======  ======  =====  =====
+===============  ========  =======  =======  =============  ============
+Crossing         Zt high   Zt low   strong   ripple 300 uA  ripple 10 uA
+===============  ========  =======  =======  =============  ============
+sf 1.08 V -40 C  4983      200.4    243.7    0.0510         0.0419
+fs 1.08 V -40 C  5106      11.22    42.64    0.0298         0.0437
+ff 1.08 V 85 C   3912      101.5    113.6    0.0265         0.0109
+ss bcs -40 C     3478      84.49    165.6    0.0519         0.0245
+ss bcs 85 C      3229      110.1    146.4    0.0415         0.0147
+ff wcs -40 C     6293      40.43    46.46    0.0136         0.0436
+ff wcs 85 C      5707      79.44    85.33    0.0141         0.0344
+sf 1.32 V 85 C   4197      119.3    128.2    0.0205         0.0115
+fs 1.32 V -40 C  4718      20.28    28.17    0.0171         0.0149
+===============  ========  =======  =======  =============  ============
 
-Zt in Ohm, BW in MHz, noise in nA rms, ripple in V/V at 100 MHz, switch and
-wake (the slower gain) in ns, power at low gain in mW. Every crossing decided
-all 254 bits of ``burst``, peaking stayed under 0.35 dB, the power-down
-current under 9.2 uA and the start-up of the bias under 15 ns.
+The strong burst's swing at sf, 1.08 V, -40 C ranged from 235.5 to
+254.2 Ohm over 10 mismatch samples (our row ``strong_low_gain_mismatch``). The
+high gain holds with the least margin at ss with bcs passives at 85 C
+(3229 Ohm against 3000).
 
-Block decks at the crossings (schematics, ``benches/blocks``):
+The sf crossing at 1.08 V and -40 C is where the low gain is highest, because
+the slow feedback NMOS has the least overdrive while the fast PMOS raises the
+input level. The fs crossings are the other end: there the small-signal low
+gain is only 11 Ohm at 1.08 V and -40 C, near the point where the inverter's
+gm equals the feedback conductance and the low gain would change sign.
+
+Block decks at the crossings, from the design before the repairs of the
+strong burst and the supplies, which did not touch these blocks (schematics,
+``benches/blocks``, ``make blocks CORNER=...``):
 
 ===============  ===========  ==========  ==========  ============  ==========
 Crossing         pulse (ns)   prep 1%     chain gain  chain BW      output CM
@@ -291,41 +318,28 @@ fs 1.32 V -40 C  0.52         54.1        2.94        2.36          0.506
 ===============  ===========  ==========  ==========  ============  ==========
 
 The block deck of the pair and followers drives them from its own input
-level, so its output common mode differs a little from the front end's
-(0.266 V at ss with bcs passives at 85 C in the table above). The TIA's own
-deck gave 1564 to 2025 Ohm at high gain over the crossings, above the
-1.55 kOhm budget.
-
-What failed at the crossings as first landed: the low gain at sf, 1.08 V,
--40 C (390 Ohm), and the output common mode at slow_hot and ss with bcs
-passives at 85 C (0.21 V and 0.20 V against the datasheet's 0.25 V). Both are
-mended, above.
+level, so its output common mode differs a little from the front end's.
 
 Mismatch
 --------
 
-``signoff`` draws the mismatch samples with fixed seeds.
+``signoff`` draws the mismatch samples with fixed seeds. From the CI run of
+this release:
 
-=============================  ==========  =======  ============================
-Row                            Corner      Samples  Worst sample
-=============================  ==========  =======  ============================
-``psrr_mismatch``              typical     30       0.0095 V/V
-``psrr_mismatch_fast_cold``    fast_cold   30       0.032 V/V
-``switch_to_high_mismatch``    slow_cold   10       1.72 ns (``switch_afe``)
-``switch_to_low_mismatch``     slow_cold   10       2.20 ns (``switch_afe``)
-``dark_offset_mismatch``       slow_cold   10       12.0 mV
-=============================  ==========  =======  ============================
+==============================  ==========  ========  ============================
+Row                             Corner      Samples   Worst sample
+==============================  ==========  ========  ============================
+``psrr_mismatch``               typical     30        0.00962 V/V (12)
+``psrr_mismatch_fast_cold``     fast_cold   30        0.0287 V/V (12)
+``psrr_lit_mismatch``           slow_cold   30        0.0547 V/V (8)
+``switch_to_high_mismatch``     slow_cold   10        1.733 ns (6)
+``switch_to_low_mismatch``      slow_cold   10        2.321 ns (1)
+``dark_offset_mismatch``        slow_cold   10        7.961 mV (10)
+==============================  ==========  ========  ============================
 
 The switch rows time the front end's share of the switch from its ``start``
 pin, on the front end alone (``switch_afe``). The logic's start gate adds
 0.09 ns to 0.21 ns over the corners (``switch.start_path_ns``).
-
-The dark offset spreads more at fast_cold: 10 samples there (``signoff sim``
-of ``offset`` on a scratch configuration) gave -3.3 to 12.7 mV at high gain
-and -12.0 to 5.5 mV at low gain, inside the 20 mV that the datasheet gives the
-slicer. The low gain at sf, 1.08 V, -40 C over 10 samples (scratch run of
-``ac``) ranged from 251 to 299.7 Ohm, with a nominal 283 Ohm, so that crossing
-has no margin left for mismatch.
 
 Layout
 ------
@@ -446,7 +460,43 @@ start pulse with 100 ps edges through 100 Ohm. Their photocurrent comes from a
 file beside the deck (``filesource``), because looking up a long PWL took most
 of the model run's CPU time.
 
-@@MODEL_TABLES@@
+Fit at each corner, from the ``model`` bench in the CI run of this release:
+
+==========================  =========  =========  =========  =========  =========
+Parameter                   typical    slow_cold  slow_hot   fast_cold  fast_hot
+==========================  =========  =========  =========  =========  =========
+Zt high (Ohm)               4694       4504       4249       4949       4476
+fn high (MHz)               815.8      587.0      620.9      1025       959.8
+Q high                      0.7199     0.7996     0.7725     0.6667     0.6684
+Zt low, strong chord (Ohm)  88.24      173.2      154.8      47.90      85.00
+Zt low, small signal (Ohm)  74.72      88.76      116.9      42.88      80.31
+fn low (MHz)                1951       1341       1426       2492       2410
+Q low                       0.5375     0.5396     0.5406     0.5270     0.5268
+to high (ns)                0.2994     0.4363     0.4291     0.1693     0.1729
+to low (ns)                 0.1556     0.2620     0.2352     0.1061     0.1125
+wake (ns)                   3.858      4.784      3.669      3.445      3.184
+Rprep (Ohm)                 500.2      544.0      550.5      451.9      456.4
+Cprep (pF)                  20.05      22.05      22.06      18.05      18.06
+pulse width (ns)            0.6678     0.9732     0.9161     0.5056     0.5314
+gate (ns)                   0.2666     0.4075     0.4069     0.1919     0.2041
+switch (ns)                 0.1091     0.1514     0.1531     0.0797     0.0849
+output CM (V)               0.3933     0.3293     0.2858     0.5221     0.4527
+power-down (V)              0.7879     0.5921     0.6639     0.9043     0.9725
+input level (V)             0.4930     0.4666     0.4539     0.5204     0.5208
+==========================  =========  =========  =========  =========  =========
+
+The model's figures from the same runs. Bandwidths are at high gain, the transistors' from the characterisation's ac record, the model's from an ac run of the fitted model. The CPU ratio is CPU seconds per simulated nanosecond of the model's 100 bursts over those of the transistors' one burst, from the ngspice children of the bench.
+
+==========  =========  ==========  ==========  ==========  ==========  ==========
+Corner      bits       datasheet   BW trans.   BW model    error (%)   CPU ratio
+                       drive       (MHz)       (MHz)
+==========  =========  ==========  ==========  ==========  ==========  ==========
+typical     12700      381         832.5       828.8       0.4527      0.00314
+slow_cold   12700      381         654.9       653.4       0.2354      0.00293
+slow_hot    12700      381         674.4       672.5       0.2874      0.00348
+fast_cold   12700      381         966.2       961.0       0.5425      0.00278
+fast_hot    12700      381         906.7       902.4       0.4725      0.00363
+==========  =========  ==========  ==========  ==========  ==========  ==========
 
 ``make model-check CORNER=typical`` runs the bench and then the same 100
 bursts on the transistors (``tia_core`` extracted), and compares every
@@ -558,24 +608,64 @@ at 1 ns, and the first burst starts at 50.3 ns, after ``ready``. The switch
 rows are timed from ``start_req``, and our rows ``switch_budget_*`` time the
 same settling from ``start``.
 
-``pd_start`` runs ``romtia`` at typical for 1.18 us (figures from ``signoff
-run signoff/romtia.toml``, ``tia_core`` extracted, the logic as gates). A first request moves low
-gain onto the hold node, high gain is then prepared on ``vgain``, ``pd_req``
-is high for 1 us, and ``start_req`` rises 300 ns into the power-down and stays
-high through the wake-up. The hold node ends within 0.001% of vdd of where it
-was, ``start`` never rises above 0.08% of vdd, and ``ready`` rises 36.1 ns
-after ``pd_req`` falls.
+``pd_start`` runs ``romtia`` at typical for 1.18 us. A first request moves
+low gain onto the hold node, high gain is then prepared on ``vgain``,
+``pd_req`` is high for 1 us, and ``start_req`` rises 300 ns into the
+power-down and stays high through the wake-up. In the CI run of this release the hold node ended within 0.00175% of vdd of where it was, ``start`` never rose above 0.0785% of vdd, and ``ready`` rose 36.18 ns after ``pd_req`` fell.
+
+``pd`` runs ``romtia`` too, with the MAC's clock running through power-down:
+the logic leaves reset at 1 ns, ``pd_req`` is launched at 18.3 ns, one copy
+holds high gain with low gain prepared on ``vgain`` and the other the
+reverse, and the supply current is averaged over 12 whole clock cycles from
+202 ns to 298 ns. In the CI run of this release it read 11.80 uA and 12.08 uA at fast_hot with high and low gain held, against the 20 uA stretch row. The logic's share is about 4.4 uA at typical and
+5.5 uA at fast_hot (a scratch copy with the logic on a supply of its own),
+against 32 uA before its clock was gated. The front end's share is still
+falling slowly at the end of the record, with a time constant near 110 ns, so
+the figure is a little above the steady state. The current that the MAC's
+clock driver spends on the ``clk`` net (about 14 fF) is not in it.
+
+Photocurrent range of each gain
+-------------------------------
+
+A burst at the wrong gain loses bits: a strong burst (300 and 30 uA) at high
+gain decides only 120 of 127 bits at slow_cold (table below). ``make gain-range``
+runs bursts of rising level through the front end at one gain, each with its
+zero at a tenth of its one, and prints the bits decided and the payload eye
+of each. From ``signoff sim benches/studies.toml gain_range`` before the
+gain-drop rail took its final 20 Ohm and 150 pF (``tia_core`` extracted):
+
+==============  ==================  ==================  ==================  ==================
+One (uA)        high gain, typical  high gain, slow_cold  low gain, typical   low gain, slow_cold
+==============  ==================  ==================  ==================  ==================
+3               127 bits, 12.5 mV   127 bits, 11.1 mV   127 bits, 0.19 mV   127 bits, 0.23 mV
+10              127 bits, 41.5 mV   127 bits, 36.3 mV   127 bits, 0.65 mV   127 bits, 0.80 mV
+30              127 bits, 120 mV    127 bits, 99.6 mV   127 bits, 1.98 mV   127 bits, 2.54 mV
+100             127 bits, 266 mV    127 bits, 128 mV    127 bits, 6.83 mV   127 bits, 10.1 mV
+200             127 bits, 231 mV    127 bits, 85.7 mV   127 bits, 14.4 mV   127 bits, 25.1 mV
+300             127 bits, 73.2 mV   120 bits, closed    127 bits, 22.6 mV   127 bits, 44.4 mV
+==============  ==================  ==================  ==================  ==================
+
+The rms output noise is about 0.7 mV at high gain and 0.35 mV at low gain
+(``burst``), so an eye of 14 times the noise needs about 10 mV at high gain
+and 5 mV at low gain. High gain therefore serves bursts whose one lies from
+about 3 uA to 100 uA, where the pair starts to compress at slow_cold, and low
+gain those from 100 uA to 300 uA. The datasheet gives these ranges. A MAC that
+does not know a burst's power needs the automatic gain mode, a later step.
 
 CPU time
 --------
 
 CPU time of one run of each bench at typical, from ``signoff sim
 signoff/romtia.toml BENCH --corner typical`` under the shell's ``time`` (user
-and system time of the whole command, one ngspice thread a run), with other
-runs sharing the machine. A bench with mismatch rows ran its samples too where
-the figure says so, and the figure is the total divided by the runs. The
-benches on ``romtia`` carry the logic's gates and its 125 MHz clock, which
-costs three to four times the CPU of the same bench on ``romtia_afe``.
+and system time of the whole command, one ngspice thread a run). The first
+group was measured on the design before the repairs of the strong burst and
+the supplies, on a quiet machine. The second group was measured on this
+design while other runs shared the machine, which made a bench that we timed
+both ways about 2.5 times slower. A bench with mismatch rows ran its samples
+too where the figure says so, and the figure is the total divided by the
+runs. The benches on ``romtia`` carry the logic's gates and its 125 MHz
+clock, which costs three to four times the CPU of the same bench on
+``romtia_afe``.
 
 ================  ====================================  ========
 Bench             Simulated                             CPU (s)
@@ -591,21 +681,25 @@ Bench             Simulated                             CPU (s)
 ``startup``       60 ns                                  20.8
 ``startup_ramp``  3 copies for 10.3 us                   38.2
 ``power``         2 copies for 20 ns                     15.8
-``pd``            200 ns                                 5.3
 ``droop``         2 copies for 10 us                     17.7
 ``offset``        2 copies for 20 ns (11 runs)           14.3
-``burst``         ``romtia``, 298 ns                     150
-``burst_long``    ``romtia``, 426 ns                     238
 ``pd_start``      ``romtia``, 1.18 us                    220
-``model``         4 short transistor decks, then the     104
-                  model for 12.8 us
-``logic``         RTL around the model, reset test       4.8
 ``flow``          OpenROAD flow on 2 threads, OpenSTA    51
 ================  ====================================  ========
 
-The first whole ``signoff run signoff/romtia.toml`` with the logic and the
-model took 36 min on 8 cores and 192 min of CPU, 70 min of it in the ten
-mismatch samples of the switch on ``romtia``. Those rows now run on
-``switch_afe`` (see the failures). With that, ``.ci/run`` on a fresh clone of
-this release took 1529 s in all, of which ``signoff run
-signoff/romtia.toml`` spent 921 s on its rows and 307 s on its three faults.
+================  ====================================  ========
+Bench             Simulated                             CPU (s)
+================  ====================================  ========
+``psrr_lit``      70 ns with ripple                      33
+``strong``        100 ns, ripple from 48 ns              45
+``pd``            2 copies of ``romtia`` for 300 ns      210
+``burst``         ``romtia`` for 298 ns and a copy of    610
+                  ``romtia_afe`` for the noise runs
+``model``         5 short transistor decks, then the     218
+                  model for 12.8 us and 0.4 us
+``logic``         RTL around the model, reset test       6.4
+================  ====================================  ========
+
+The copy of the front end that the burst benches carry for their noise runs
+costs about half again the transient's time (390 s without it in the same
+conditions). @@CI_TIME@@

@@ -327,8 +327,8 @@ kept here with the test or run that covers it.
        of 100 MHz gave 0.62 V/V at the output at 300 uA at slow_cold.
      - Serious
      - The latch's pull-up runs from ``vlatch`` (290 Ohm and 20 pF from vdd,
-       no DC load), and the gain-drop headers from ``vgd`` (50 Ohm and
-       50 pF), both in ``supply_filter``.
+       no DC load), and the gain-drop headers from ``vgd`` (20 Ohm and
+       150 pF), both in ``supply_filter``.
      - ``strong`` reads the ripple in a transient at 300 uA with the hold
        latched. Our row ``strong_ripple`` (0.1 V/V at every locked corner).
    * - E5

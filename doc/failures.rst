@@ -170,11 +170,14 @@ Low-gain ripple through the latch (our row ``strong_ripple``)
    8.1 ns to low gain), the header on ``vtia`` (0.080 V/V, 10.4 ns, because
    the load's current steps ``vtia``), and on ``vtia`` with a 44 Ohm filter
    (0.13 V/V, 3.6 ns). The load draws only 0.18 mA, so a rail of its own
-   with a small resistor barely moves when it turns on. Fix: the gain-drop
-   headers run from ``vgd``, 50 Ohm and 50 pF from vdd in ``supply_filter``
-   (0.050 V/V at slow_cold, switch to low gain 2.27 ns). 200 Ohm with 12 pF
-   gave the same ripple but 3.07 ns, as the load then weakens while the rail
-   droops.
+   with a small resistor barely moves when it turns on. The gain-drop
+   headers run from ``vgd`` in ``supply_filter``. 50 Ohm and 50 pF gave
+   0.050 V/V at slow_cold and 2.27 ns to low gain, but one of 10 mismatch
+   samples there took 2.58 ns against our 2.5 ns (``switch_to_low_mismatch``),
+   and 200 Ohm with 12 pF gave the same ripple but 3.07 ns, as the load
+   weakens while the rail droops. A larger capacitor alone made it slower
+   (2.96 ns with 50 Ohm and 100 pF on that sample). Fix: 20 Ohm and 150 pF
+   (0.045 V/V at slow_cold, at most 2.32 ns over the 10 samples).
 
 High-gain bandwidth margin (our row ``bw_high_margin``)
    The bandwidth is 655 MHz at slow_cold against our own floor of 690 MHz.
@@ -316,7 +319,7 @@ Low-gain transimpedance against the small-signal one (our row ``switch_agrees_ac
 
    The six-finger ``MF`` of the strong-burst repair lowers the small-signal
    low gain further and makes it relatively more nonlinear: the row now
-   reads 10.3% at slow_cold. It stays open with the three attempts above and
+   reads 10.1% at slow_cold. It stays open with the three attempts above and
    their best figure.
 
 Two DC states of the hold latch in a block deck

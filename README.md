@@ -32,11 +32,60 @@ way in [doc/failures.rst](doc/failures.rst).
 
 ## Status
 
-@@STATUS@@
+In the CI run of this release (`.ci/run` on a fresh clone), `signoff run`
+ends in `SIGNOFF PASS` for `signoff/crossed.toml` (the crossings of the
+specification's ranges) and `signoff/tia_core.toml` (the drawn cell: DRC, LVS,
+extraction and its own row), and in `SIGNOFF OPEN` for `signoff/romtia.toml`,
+so romtia is not signed off. Every row of the specification is met. Two of our
+own rows stand open in [signoff/pending](signoff/pending), each out of reach
+after three recorded attempts (their records are in the row's `out_of_reach`
+key and in the failures):
+
+- `bw_high_margin`: 655.1 MHz at slow_cold against our own floor of 690 MHz,
+  kept for the wiring of the leaves still to be drawn. The specification's
+  600 MHz is met.
+- `switch_agrees_ac`: 10.1% at slow_cold against 2%. The low-gain TIA is
+  not linear at the switch bench's 30 uA, so its final low gain after a real
+  transfer differs from the small-signal one at the same held voltage.
+
+@@FAULTS@@ Only `tia_core` is drawn. The other six leaves are simulated
+from their schematics with estimated wiring between the blocks, and the
+macro's floorplan, its assembly into one GDS, its LEF and its Liberty view are
+not built yet.
 
 ## Main rows
 
-@@TABLE@@
+From `signoff run` in the CI run of this release, over the five locked corners (typical; ss at 1.08 V and -40 C or 85 C; ff at 1.32 V and -40 C or 85 C) and the mismatch samples. `tia_core` is extracted and the other cells are schematics with the wiring between blocks estimated; rows on `romtia` carry `wake_seq` as its routed gate netlist. The model rows judge the Verilog-A model fitted to the transistors at each corner. The margin is the distance from the limit as a share of it. The datasheet gives every row, with typical figures and the bench of each.
+
+| row | limit | worst | where | margin | status |
+|---|---|---|---|---|---|
+| `zt_high` | at least 3000 Ohm | 4248 | slow_hot | 42% | met (binding) |
+| `bw_high` | at least 600 MHz | 655.1 | slow_cold | 9% | met (binding) |
+| `bw_high_margin` | at least 690 MHz | 655.1 | slow_cold | -5% | open, out of reach (own) |
+| `zt_low` | at most 300 Ohm | 116.9 | slow_hot | 61% | met (binding) |
+| `strong_low_gain` | at most 300 Ohm | 179.2 | slow_cold | 40% | met (own) |
+| `noise_high` | at most 250 nA | 189.2 | slow_hot | 24% | met (binding) |
+| `switch_to_high` | at most 3 ns | 2.054 | slow_cold | 32% | met (binding) |
+| `switch_to_low` | at most 3 ns | 2.558 | slow_cold | 15% | met (binding) |
+| `wake_high` | at most 30 ns | 14.14 | slow_cold | 53% | met (binding) |
+| `wake_low` | at most 30 ns | 15.81 | slow_cold | 47% | met (binding) |
+| `startup` | at most 20 ns | 15.41 | slow_cold | 23% | met (binding) |
+| `psrr` | at most 0.1 V/V | 0.0217 | fast_cold | 78% | met (binding) |
+| `psrr_mismatch` | at most 0.1 V/V | 0.00962 | typical sample 12 | 90% | met (binding) |
+| `psrr_lit` | at most 0.05 V/V | 0.0471 | slow_cold | 6% | met (own) |
+| `strong_ripple` | at most 0.1 V/V | 0.0451 | slow_cold | 55% | met (own) |
+| `power_high` | at most 12 mW | 3.509 | typical | 71% | met (binding) |
+| `power_low` | at most 12 mW | 4.314 | typical | 64% | met (binding) |
+| `function_typical` | at least 381 bits | 381 | typical | 0% | met (binding) |
+| `function_corners` | at least 254 bits | 254 | every corner | 0% | met (binding) |
+| `eye_weak` | at least 14 x rms noise | 44.49 | slow_hot | 218% | met (own) |
+| `eye_strong` | at least 14 x rms noise | 38.85 | fast_cold | 177% | met (own) |
+| `pd_current` | under 20 uA | 12.08 | fast_hot | 40% | met (stretch) |
+| `droop` | under 10 mV | 0.0528 | fast_hot | 99% | met (stretch) |
+| `model_bandwidth` | at most 15 % | 0.5425 | fast_cold | 96% | met (binding) |
+| `model_bursts` | at least 12700 bits | 12700 | every corner | 0% | met (binding) |
+| `logic_bench` | at most 0 failures | 0 | typical | - | met (binding) |
+| `switch_agrees_ac` | at most 2 % | 10.11 | slow_cold | -406% | open, out of reach (own) |
 
 ![Transimpedance over the corners](doc/plots/transimpedance.png)
 
@@ -69,10 +118,10 @@ The project needs these on the machine:
 ```
 make          # netlists, patterns, the tia_core GDS and the model, then weak, strong and weak bursts on romtia at typical
 make test     # measurement tests, then signoff run on each configuration in signoff/
+```
 
 CI (`.ci/run`) runs `make build` and `make test`: the burst run of `make` is
 one that `signoff run` repeats.
-```
 
 While working, `signoff sim signoff/romtia.toml BENCH --corner typical` runs
 one bench at one corner. These targets are not part of CI:
