@@ -15,7 +15,11 @@ and the top level found D1 to D5. D2 and D3 had been met by the fixes of C1 and
 C7, and D1, D4 and D5 are in the table. The whole front end was then run with
 real bursts, the hold latched and the logic in place, with short decks beside
 the project's benches (E1 to E7), and a fresh reading of the updated plan found
-F1 to F5. F3 and F5 belong to drawing the other leaves, a later step. Figures
+F1 to F5. F3 and F5 belong to drawing the other leaves, a later step. The
+repairs changed the supply plan (the bias on ``vtia``, the latch and the
+gain-drop loads on rails of their own) and gated the logic's clock, and a
+fresh reviewer who saw only the specification, the plan and a description of
+the change worked cases through it by hand (G1 to G6). Figures
 in the table come from ``signoff run`` on ``signoff/romtia.toml`` and
 ``signoff/crossed.toml``, with ``tia_core`` extracted from its layout and
 the other cells as schematics, unless a row names another run. Each fault is
@@ -387,3 +391,55 @@ kept here with the test or run that covers it.
        its body. The floor is not reached: the attempts are in the failures.
      - Our row ``bw_high_margin`` (690 MHz at every locked corner), open in
        ``signoff/pending`` with its best figure.
+   * - G1
+     - With the clock gated, registers that clear on the registered ``pd``
+       would never see it high, so ``ready`` could stay high through
+       power-down and rise at once after the next wake-up.
+     - Serious, if it applied
+     - None needed: the wake count and ``ready`` clear on ``pd_req`` at the
+       last gated edge, as the start enable does, and every gated register
+       has the asynchronous reset.
+     - The ``logic`` bench's cases ``power_down_right_after_wake`` and
+       ``power_down_request_in_latch_window``, and the reset test's second
+       release.
+   * - G2
+     - The gain-drop loads draw several times more at the fast corners, so
+       ``vgd`` sags more when they turn on, which could slow the switch to
+       low gain there or move the low-gain Q.
+     - Moderate
+     - ``vgd`` is 20 Ohm and 150 pF, so the sag stays small at every corner.
+     - ``switch`` and ``switch_afe`` at every corner (rows ``switch_to_low``,
+       ``switch_budget_low``, ``switch_to_low_mismatch``) and ``ac``
+       (``stability_low``).
+   * - G3
+     - The wider feedback MOS brings the low gain at the fast-NMOS crossings
+       close to zero, where it would change sign, and makes it sensitive to
+       small errors of the held voltage.
+     - Moderate
+     - None in this step. A low gain set by a resistor that ``MF`` switches
+       in would remove the difference of two conductances; it is left for
+       the next change of the TIA.
+     - ``zt_low`` and ``strong_low_gain`` at every crossing in
+       ``signoff/crossed.toml`` (11.2 and 42.6 Ohm at fs, 1.08 V, -40 C), and
+       a ``burst`` at that crossing on a scratch configuration (254 bits).
+   * - G4
+     - With every ripple path now through ``vtia``, bcs passives raise the
+       filter's corner, so the ripple with light could miss 0.05 V/V at ss
+       with bcs passives.
+     - Moderate
+     - None needed: the run shows it lower there (0.024 V/V at -40 C).
+     - ``psrr_lit`` at every crossing in ``signoff/crossed.toml``.
+   * - G5
+     - The low-gain ripple at 300 uA was judged at the locked corners only,
+       while the plan asks for it together with the low gain at sf, 1.08 V,
+       -40 C.
+     - Moderate
+     - ``strong_ripple`` is a row of ``signoff/crossed.toml`` too.
+     - ``strong_ripple`` at every crossing (0.052 V/V at most).
+   * - G6
+     - The power-down figure might leave out the gain-drop loads, which the
+       latch keeps on at low gain.
+     - Minor
+     - None needed: their headers are off in power-down, and ``pd`` reads
+       the whole ``romtia`` from its supply.
+     - ``pd`` on ``romtia`` with low gain held (row ``pd_current``).

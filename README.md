@@ -150,6 +150,6 @@ one bench at one corner. These targets are not part of CI:
 | `benches/blocks/` | block benches used while sizing |
 | `benches/model/`, `benches/logic/` | the model bench's decks, and the logic bench's Verilog wrapper and reset test |
 | `romtia_measure/` | measurement code: burst patterns, slicer, settling, bench records, the model's fit and bench, the logic bench, the flow's reports, the gate netlist, the gain-range study |
-| `signoff/` | `romtia.toml`, `tia_core.toml` (the drawn cell), `crossed.toml` (crossed corners), the locked `romtia.limits.toml` (an unchanged copy) and `pending` |
+| `signoff/` | `romtia.toml`, `tia_core.toml` (the drawn cell), `crossed.toml` (crossed corners), the locked `romtia.limits.toml` (an unchanged copy), `pending`, and `out_of_reach/`, the records of the three attempts on each open row |
 | `tests/` | tests of the measurement code and the layout steps; `tests/faults/` holds planted faults |
 | `doc/` | datasheet, design notes, design review, failures, plots |
