@@ -702,4 +702,8 @@ Bench             Simulated                             CPU (s)
 
 The copy of the front end that the burst benches carry for their noise runs
 costs about half again the transient's time (390 s without it in the same
-conditions). @@CI_TIME@@
+conditions). ``.ci/run`` on a fresh clone of this release took 4043 s, against the
+30 minutes that CI aims at: 218 s for ``signoff/crossed.toml``, 1976 s for the
+rows of ``signoff/romtia.toml`` and 1804 s for its three faults, of which the
+bias-resistor fault at slow_cold ran into ``signoff``'s 30-minute time-out
+(now stopped by the model bench after 900 s).

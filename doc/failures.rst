@@ -428,6 +428,16 @@ Latch start state in the model
    point put the hold node at vdd. Fix: in the operating point and at the
    first point of a transient the hold sits at the parameter ``hold_start``.
 
+Starved front end holding the model bench
+   With the bias resistor a decade long (the planted fault
+   ``bias_resistor_decade``) the front end at slow_cold oscillates, and its
+   switch deck in the model bench held ngspice at tiny steps for more than
+   26 CPU-minutes, until ``signoff`` stopped the bench at its 30-minute
+   time-out. ``model_bursts`` then gave no value at that corner and the fault
+   counted as not caught in the CI run. Fix: the bench stops a deck after
+   900 s and counts no bit as right, as for a record that does not settle.
+   A healthy deck takes about a minute.
+
 Chord edge finder
    The fit's edge finder missed an edge when a sample lay exactly at the mid
    level (caught by the test of the whole fit). Fix: one side of the

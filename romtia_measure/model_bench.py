@@ -61,13 +61,27 @@ def model_deck(title, body, parameters, extra=()):
     return "\n".join(lines) + "\n"
 
 
+class StalledRecord(Exception):
+    """A deck that ngspice did not finish in STALL_SECONDS."""
+
+
+# A starved front end that oscillates can hold ngspice at tiny steps for the
+# whole of signoff's time-out. Its record has no settled state to fit, so the
+# deck is stopped and the corner counts no bit as right. A healthy deck takes
+# about a minute.
+STALL_SECONDS = 900
+
+
 def simulate(folder, name, deck):
     """Run one deck in folder; returns the CPU seconds of the ngspice child."""
     (folder / f"{name}.sp").write_text(deck)
     before = os.times()
     with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                              stdout=log, stderr=subprocess.STDOUT)
+        try:
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                  stdout=log, stderr=subprocess.STDOUT, timeout=STALL_SECONDS)
+        except subprocess.TimeoutExpired:
+            raise StalledRecord(f"{name} did not finish in {STALL_SECONDS} s") from None
     after = os.times()
     cpu = (after.children_user - before.children_user
            + after.children_system - before.children_system)
@@ -165,7 +179,13 @@ def main(argv=None):
     folder = Path(folder)
     try:
         spiceinit(folder)
-        transistor_cpu, transistor_span, transistor_bits, transistor_eye = characterise(folder)
+        try:
+            transistor_cpu, transistor_span, transistor_bits, transistor_eye = characterise(folder)
+        except StalledRecord as stall:
+            print(f"not settled within the record, {stall}", flush=True)
+            show("bits_ok", 0)
+            show("datasheet_drive_bits", 0)
+            return 0
         parameters, extra = fit.fit(folder)
         for name, value in parameters.items():
             if value is not None:

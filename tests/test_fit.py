@@ -559,3 +559,16 @@ def test_bench_needs_signoff_environment(monkeypatch):
     from romtia_measure import model_bench
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert model_bench.main([]) == 2
+
+
+def test_stalled_deck_is_reported(tmp_path, monkeypatch):
+    import subprocess
+    from romtia_measure import model_bench
+
+    def stall(*args, **kwargs):
+        assert kwargs["timeout"] == model_bench.STALL_SECONDS
+        raise subprocess.TimeoutExpired(args[0], kwargs["timeout"])
+
+    monkeypatch.setattr(model_bench.subprocess, "run", stall)
+    with pytest.raises(model_bench.StalledRecord):
+        model_bench.simulate(tmp_path, "char_switch", "* deck\n.end\n")

@@ -48,7 +48,16 @@ key and in the failures):
   not linear at the switch bench's 30 uA, so its final low gain after a real
   transfer differs from the small-signal one at the same held voltage.
 
-@@FAULTS@@ Only `tia_core` is drawn. The other six leaves are simulated
+In that CI run the planted pair-load and logic faults were caught
+(by `zt_high` and `logic_bench`), but the bias-resistor fault was not: at
+slow_cold its starved front end held ngspice in the model bench for the whole
+of `signoff`'s time-out, so `model_bursts` gave no value there and `signoff
+run signoff/romtia.toml` ended in `SIGNOFF FAIL`. The model bench now stops a
+characterisation deck that runs for 900 s and counts no bit as right, as it
+does for a record that does not settle. That fix has a unit test but was not
+rerun through the whole sign-off. `signoff/tia_core.toml` did not run in that
+CI run, which stops at the first failing configuration; run alone on this
+release it ends in `SIGNOFF PASS`, with its layout fault caught by LVS. Only `tia_core` is drawn. The other six leaves are simulated
 from their schematics with estimated wiring between the blocks, and the
 macro's floorplan, its assembly into one GDS, its LEF and its Liberty view are
 not built yet.
