@@ -33,11 +33,10 @@ way in [doc/failures.rst](doc/failures.rst).
 ## Status
 
 In the CI run of this release (`.ci/run` on a fresh clone), `signoff run`
-ends in `SIGNOFF PASS` for `signoff/crossed.toml` (the crossings of the
-specification's ranges) and `signoff/tia_core.toml` (the drawn cell: DRC, LVS,
-extraction and its own row), and in `SIGNOFF OPEN` for `signoff/romtia.toml`,
-so romtia is not signed off. Every row of the specification is met. Two of our
-own rows stand open in [signoff/pending](signoff/pending), each out of reach
+ended in `SIGNOFF PASS` for `signoff/crossed.toml` (the crossings of the
+specification's ranges). In `signoff/romtia.toml` 54 of its 56 rows were met,
+every row of the specification among them, and its fault check failed (below),
+so romtia is not signed off. Two of our own rows stand open in [signoff/pending](signoff/pending), each out of reach
 after three recorded attempts (their records are in the row's `out_of_reach`
 key and in the failures):
 
