@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import fit, patterns, slicer
+from . import fit, model_defaults, patterns, slicer
 from .waveform import MeasureError, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -170,6 +170,22 @@ def show(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def compare_defaults(parameters, model=model_defaults.MODEL):
+    """How far the model's shipped defaults lie from this corner's fit.
+
+    The defaults are the typical fit, so the figure is judged at typical. An
+    incomplete fit prints no figure, and the row then fails there.
+    """
+    if any(value is None for value in parameters.values()):
+        print("defaults not compared, the fit is incomplete", flush=True)
+        return
+    defaults = model_defaults.read(Path(model).read_text())
+    name, distance = model_defaults.furthest(defaults, parameters)
+    print(f"default furthest from the fit: {name}, {defaults[name]:.6g} against {parameters[name]:.6g}",
+          flush=True)
+    show("defaults_from_fit_pct", distance)
+
+
 def main(argv=None):
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder or "SIGNOFF_HEADER" not in os.environ or "SIGNOFF_NETLIST" not in os.environ:
@@ -191,6 +207,7 @@ def main(argv=None):
             if value is not None:
                 unit, scale = UNITS[name]
                 show(f"fit_{name}_{unit}".rstrip("_"), value * scale)
+        compare_defaults(parameters)
         bandwidth = model_bandwidth(folder, parameters)
         show("transistor_zt_low_ac_ohm", extra["zt_low_ac_ohm"])
         show("transistor_hold_delay_ns", extra["hold_delay_s"] * 1e9)
