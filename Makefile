@@ -71,6 +71,12 @@ model-check: build
 	signoff sim signoff/romtia.toml model --corner $(CORNER) --out build/model_check
 	$(PYTHON) -m romtia_measure.model_check build/model_check/spec/model/$(CORNER)
 
+# the model's defaults from the model bench's typical fit: make model-defaults
+.PHONY: model-defaults
+model-defaults: build
+	signoff sim signoff/romtia.toml model --corner typical --out build/model_defaults
+	$(PYTHON) -m romtia_measure.model_defaults build/model_defaults/spec/model/typical model/romtia_afe.va
+
 # bursts of rising level at each gain, for the datasheet's ranges: make gain-range CORNER=slow_cold
 .PHONY: gain-range
 gain-range: build

@@ -485,6 +485,12 @@ power-down (V)              0.7879     0.5921     0.6639     0.9043     0.9725
 input level (V)             0.4930     0.4666     0.4539     0.5204     0.5208
 ==========================  =========  =========  =========  =========  =========
 
+The model's defaults are the typical column, written into
+``model/romtia_afe.va`` by ``make model-defaults`` from the ``model`` bench at
+typical. Our row ``model_defaults`` holds every fitted default within 2% of the
+fit at typical (the dark offsets against 1 mV), so a change to the circuit
+that moves the fit fails CI until the defaults are written again.
+
 The model's figures from the same runs. Bandwidths are at high gain, the transistors' from the characterisation's ac record, the model's from an ac run of the fitted model. The CPU ratio is CPU seconds per simulated nanosecond of the model's 100 bursts over those of the transistors' one burst, from the ngspice children of the bench.
 
 ==========  =========  ==========  ==========  ==========  ==========  ==========

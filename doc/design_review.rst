@@ -443,3 +443,9 @@ kept here with the test or run that covers it.
      - None needed: their headers are off in power-down, and ``pd`` reads
        the whole ``romtia`` from its supply.
      - ``pd`` on ``romtia`` with low gain held (row ``pd_current``).
+   * - H4
+     - The model's defaults were typed in by hand and went stale:
+       ``zt_low`` 137.08 Ohm against the typical fit's 88.24.
+     - Moderate
+     - ``make model-defaults`` writes them from the typical fit.
+     - Our row ``model_defaults``, at most 2% at typical.

@@ -7,34 +7,34 @@ module romtia_afe_va(iin, outp, outn, vgain, start, track, pd, vdd, vss);
     electrical iin, outp, outn, vgain, start, track, pd, vdd, vss;
     electrical prep, delayed, pulse, hold, gain, wake, high_out, high_rate, low_out, low_rate;
 
-    // Defaults are the typical fit of the model bench, tia_core extracted
-    // (signoff sim signoff/romtia.toml model --corner typical). The dark
-    // offsets fitted there are below 1 nV and are typed in as zero.
-    parameter real zt_high = 4841.1 from (0:inf);
-    parameter real fn_high = 819.67e6 from (0:inf);
-    parameter real q_high = 0.71979 from (0:inf);
-    parameter real zt_low = 137.08 from (0:inf);
-    parameter real fn_low = 1900.6e6 from (0:inf);
-    parameter real q_low = 0.54132 from (0:inf);
-    parameter real tau_to_high = 0.29591e-9 from (0:inf);
-    parameter real tau_to_low = 0.16144e-9 from (0:inf);
-    parameter real tau_wake = 4.3028e-9 from (0:inf);
-    parameter real vcm = 0.37961;
-    parameter real offset_high = 0;
-    parameter real offset_low = 0;
-    parameter real vout_pd = 0.78785;
-    parameter real vin = 0.49467;
+    // The fitted defaults are generated: make model-defaults writes the model
+    // bench's typical fit into them (romtia_measure/model_defaults.py), and the
+    // row model_defaults holds them to that fit. Don't edit them by hand.
+    parameter real zt_high = 4693.8 from (0:inf);
+    parameter real fn_high = 815.76e6 from (0:inf);
+    parameter real q_high = 0.71989 from (0:inf);
+    parameter real zt_low = 88.239 from (0:inf);
+    parameter real fn_low = 1.9506e9 from (0:inf);
+    parameter real q_low = 0.53749 from (0:inf);
+    parameter real tau_to_high = 299.41e-12 from (0:inf);
+    parameter real tau_to_low = 155.55e-12 from (0:inf);
+    parameter real tau_wake = 3.8582e-9 from (0:inf);
+    parameter real vcm = 0.39335;
+    parameter real offset_high = -45.664e-12;
+    parameter real offset_low = -1.4148e-12;
+    parameter real vout_pd = 0.78788;
+    parameter real vin = 0.49304;
     parameter real rin = 20 from (0:inf);
     parameter real rout = 20 from (0:inf);
 
     // prepare, monostable and hold
-    parameter real r_prep = 500.2 from (0:inf);
+    parameter real r_prep = 500.21 from (0:inf);
     parameter real c_prep = 20.053e-12 from (0:inf);
-    parameter real pulse_width = 0.66867e-9 from (0:inf);
+    parameter real pulse_width = 667.77e-12 from (0:inf);
     parameter real r_delay = 4e3 from (0:inf);
-    parameter real tau_gate = 0.26055e-9 from (0:inf);
-    parameter real tau_switch = 0.10695e-9 from (0:inf);
-    parameter real tau_latch = 0.2e-9 from (0:inf);
+    parameter real tau_gate = 266.61e-12 from (0:inf);
+    parameter real tau_switch = 109.08e-12 from (0:inf);
+    parameter real tau_latch = 200e-12 from (0:inf);
     parameter real latch_share = 0.5 from (0:1);
     parameter real latch_width = 0.02 from (0:inf);
     parameter real logic_width = 0.02 from (0:inf);

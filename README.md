@@ -139,6 +139,7 @@ one bench at one corner. These targets are not part of CI:
 | `make blocks CORNER=slow_cold` | the block benches in `benches/blocks` at one corner of `signoff/romtia.limits.toml` or a crossing of `signoff/crossed.toml` |
 | `make model-check CORNER=typical` | the model bench, then the model's 100 bursts on the transistors, compared bit by bit (about half an hour of CPU) |
 | `make logic-netlist` | `wake_seq` through the OpenROAD flow, then `netlist/romtia.spice` from its routed netlist (committed) |
+| `make model-defaults` | the model bench at typical, then the fitted defaults of `model/romtia_afe.va` written from its fit |
 | `make gain-range CORNER=slow_cold` | bursts of rising level at each gain, for the datasheet's photocurrent ranges (`benches/studies.toml`) |
 | `make plots` | the datasheet plots in `doc/plots`, from the runs of `signoff sim` that the Makefile names (needs matplotlib) |
 | `make layout-plot` | the layout plot of `tia_core` from the built GDS |
