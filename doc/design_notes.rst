@@ -708,8 +708,8 @@ Bench             Simulated                             CPU (s)
 
 The copy of the front end that the burst benches carry for their noise runs
 costs about half again the transient's time (390 s without it in the same
-conditions). ``.ci/run`` on a fresh clone of this release took 4043 s, against the
-30 minutes that CI aims at: 218 s for ``signoff/crossed.toml``, 1976 s for the
-rows of ``signoff/romtia.toml`` and 1804 s for its three faults, of which the
-bias-resistor fault at slow_cold ran into ``signoff``'s 30-minute time-out
-(now stopped by the model bench after 900 s).
+conditions). ``.ci/run`` on a fresh clone of this release took 3788 s, against the
+30 minutes that CI aims at: 230 s for ``signoff/crossed.toml``, 2222 s for the
+rows of ``signoff/romtia.toml``, 1259 s for its three faults, of which the
+bias-resistor fault's starved front end is stopped by the model bench after
+900 s at slow_cold, and 27 s for ``signoff/tia_core.toml``.

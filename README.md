@@ -34,11 +34,13 @@ way in [doc/failures.rst](doc/failures.rst).
 
 In the CI run of this release (`.ci/run` on a fresh clone), `signoff run`
 ended in `SIGNOFF PASS` for `signoff/crossed.toml` (the crossings of the
-specification's ranges). In `signoff/romtia.toml` 54 of its 56 rows were met,
-every row of the specification among them, and its fault check failed (below),
-so romtia is not signed off. Two of our own rows stand open in [signoff/pending](signoff/pending), each out of reach
-after three recorded attempts (their records are in the row's `out_of_reach`
-key and in the failures):
+specification's ranges) and for `signoff/tia_core.toml` (the drawn cell, its
+layout fault caught by LVS). In `signoff/romtia.toml` 55 of its 57 rows were
+met, every row of the specification among them, and its three planted faults
+were caught, so it ended in `SIGNOFF OPEN` and romtia is not signed off. Two
+of our own rows stand open in [signoff/pending](signoff/pending), each out of
+reach after three recorded attempts (their records are in the row's
+`out_of_reach` key and in the failures):
 
 - `bw_high_margin`: 655.1 MHz at slow_cold against our own floor of 690 MHz,
   kept for the wiring of the leaves still to be drawn. The specification's
@@ -47,16 +49,9 @@ key and in the failures):
   not linear at the switch bench's 30 uA, so its final low gain after a real
   transfer differs from the small-signal one at the same held voltage.
 
-In that CI run the planted pair-load and logic faults were caught
-(by `zt_high` and `logic_bench`), but the bias-resistor fault was not: at
-slow_cold its starved front end held ngspice in the model bench for the whole
-of `signoff`'s time-out, so `model_bursts` gave no value there and `signoff
-run signoff/romtia.toml` ended in `SIGNOFF FAIL`. The model bench now stops a
-characterisation deck that runs for 900 s and counts no bit as right, as it
-does for a record that does not settle. That fix has a unit test but was not
-rerun through the whole sign-off. `signoff/tia_core.toml` did not run in that
-CI run, which stops at the first failing configuration; run alone on this
-release it ends in `SIGNOFF PASS`, with its layout fault caught by LVS. Only `tia_core` is drawn. The other six leaves are simulated
+That CI run took 3788 s, against the 30 minutes that CI aims at: 230 s for
+`signoff/crossed.toml`, 3483 s for `signoff/romtia.toml` (2222 s of rows and
+1259 s of faults) and 27 s for `signoff/tia_core.toml`. Only `tia_core` is drawn. The other six leaves are simulated
 from their schematics with estimated wiring between the blocks, and the
 macro's floorplan, its assembly into one GDS, its LEF and its Liberty view are
 not built yet.
@@ -92,6 +87,7 @@ From `signoff run` in the CI run of this release, over the five locked corners (
 | `droop` | under 10 mV | 0.0528 | fast_hot | 99% | met (stretch) |
 | `model_bandwidth` | at most 15 % | 0.5425 | fast_cold | 96% | met (binding) |
 | `model_bursts` | at least 12700 bits | 12700 | every corner | 0% | met (binding) |
+| `model_defaults` | at most 2 % | 0.0043 | typical | 100% | met (own) |
 | `logic_bench` | at most 0 failures | 0 | typical | - | met (binding) |
 | `switch_agrees_ac` | at most 2 % | 10.11 | slow_cold | -406% | open, out of reach (own) |
 
