@@ -443,14 +443,15 @@ Stale defaults of the model (our row ``model_defaults``)
    again after later changes to ``tia_core`` and ``supply_filter``. The
    ``model`` bench at typical (``signoff sim signoff/romtia.toml model
    --corner typical``, ``tia_core`` extracted) fitted the strong burst's low
-   gain as 88.24 Ohm against the default 137.08 Ohm (55.4% off), the wake-up
-   time constant 11.5% shorter and the high gain 3.1% lower. Every model row
+   gain as 88.24 Ohm against the default 137.08 Ohm (55.4% off), and the
+   defaults of the wake-up time constant and the high gain were 11.5% and
+   3.1% above their fits. Every model row
    takes the fit of its own corner, so none saw it, while the logic bench and
    any user's deck run the defaults. Fix: ``make model-defaults`` writes the
    fitted defaults from the model bench at typical
    (``romtia_measure/model_defaults.py``), and our row ``model_defaults``
-   holds each within 2% of the fit, 0.0043% in the same run after the
-   change.
+   holds each within 2% of the fit. A rerun of the same bench, and the CI
+   run of this release, then read 0.0043%.
 
 Chord edge finder
    The fit's edge finder missed an edge when a sample lay exactly at the mid
