@@ -442,7 +442,8 @@ Stale defaults of the model (our row ``model_defaults``)
    The model's defaults were typed in from a typical fit and not written
    again after later changes to ``tia_core`` and ``supply_filter``. The
    ``model`` bench at typical (``signoff sim signoff/romtia.toml model
-   --corner typical``, ``tia_core`` extracted) fitted the strong burst's low
+   --corner typical``, ``tia_core`` extracted and the other leaves as
+   schematics) fitted the strong burst's low
    gain as 88.24 Ohm against the default 137.08 Ohm (55.4% off), and the
    defaults of the wake-up time constant and the high gain were 11.5% and
    3.1% above their fits. Every model row
